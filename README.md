@@ -61,6 +61,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | bench/ | ngspice decks, one a row, and the includes for supplies, reference, clock and the sequencer in d_cosim |
 | rtl/ | wake-up sequencer, its d_cosim wrapper and its self-checking testbench |
 | measure/ | Python measurements of the waveform files (settling, ripple, row scan, phase margin) |
-| tests/ | pytest tests of the measurements, test inputs, planted faults |
+| layout/ | our own measurement of two kit rules (LU.b and the wide-metal spaces) on the drawn GDS |
+| tests/ | pytest tests of the measurements and the rule script, test inputs, planted faults |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
 | doc/ | design review table, datasheet and design notes |
