@@ -20,9 +20,9 @@ vsrc7 src7 0 1.8
 * The witmin level is rebuilt here so that the probe can sit between the followers (YS_CORE)
 * and RL of the shunt (YS_SHUNT).
 xcore VIN0 VIN1 VIN2 VIN3 VIN4 VIN5 VIN6 VIN7 OUT YS_CORE VBP VBN PD PDB PRE PREB VDD 0 core
-xshunt YS_SHUNT OUT VBN VBNC PD 0 shunt
-xbias IBIAS VBP VBN VBNC PD PDB VDD 0 bias
-xpdpre VBP VBN VBNC PD PDB VDD 0 pd_pre
+xshunt YS_SHUNT OUT VBS VBNC PD 0 shunt
+xbias IBIAS VBP VBN VBNC VBS PD PDB VDD 0 bias
+xpdpre VBP VBN VBNC VBS PD PDB PRE VDD 0 pd_pre
 xlpd PD_LV PD PDB VDDD VDD 0 level_up
 xlpre PRE_LV PRE PREB VDDD VDD 0 level_up
 xload OUT 0 cap_cmim w=36.5u l=36.5u

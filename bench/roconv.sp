@@ -5,15 +5,15 @@ Witmin Ro against a conventional FVF: one regulated-cascode channel and one plai
 * SHARED BIAS AND LOGIC
 xlpd PD_LV PD PDB VDDD VDD 0 level_up
 xlpre PRE_LV PRE PREB VDDD VDD 0 level_up
-xbias IBIAS VBP VBN VBNC PD PDB VDD 0 bias
-xpdpre VBP VBN VBNC PD PDB VDD 0 pd_pre
+xbias IBIAS VBP VBN VBNC VBS PD PDB VDD 0 bias
+xpdpre VBP VBN VBNC VBS PD PDB PRE VDD 0 pd_pre
 
 * REGULATED-CASCODE FVF, ONE CHANNEL
 vsrc src 0 1.3
 rin src VIN 1k
 xgm VIN G VBN PDB PRE VDD 0 gm_in
-xcell G OUTR YSR VBP PD PDB PREB VDD 0 rgc_cell
-xshuntr YSR OUTR VBN VBNC PD 0 shunt
+xcell G G OUTR YSR VBP PD PDB PREB VDD 0 rgc_cell
+xshuntr YSR OUTR VBS VBNC PD 0 shunt
 xloadr OUTR 0 cap_cmim w=36.5u l=36.5u
 itestr 0 OUTR dc 0 ac 1
 
@@ -22,8 +22,8 @@ itestr 0 OUTR dc 0 ac 1
 * sit at the same OUT. M3 then feeds only that source, and M2 is a plain cascode with the same
 * sizes, IB, Cc and follower.
 vgate GC 0 2.0
-xcellc GC OUTC YSC VBP PD PDB PREB VDD 0 rgc_cell
-xshuntc YSC OUTC VBN VBNC PD 0 shunt
+xcellc GC GC OUTC YSC VBP PD PDB PREB VDD 0 rgc_cell
+xshuntc YSC OUTC VBS VBNC PD 0 shunt
 xloadc OUTC 0 cap_cmim w=36.5u l=36.5u
 itestc 0 OUTC dc 0 ac 1
 

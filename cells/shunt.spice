@@ -1,13 +1,13 @@
 * Shared shunt of the eight cells: RL sets the level shift from the diode-OR to the gate of M1.
-.subckt shunt YS OUT VBN VBNC PD VSS
+.subckt shunt YS OUT VBS VBNC PD VSS
 * SHUNT
 xm1 OUT Y VSS VSS sg13_hv_nmos w=100u l=0.5u ng=10  $ source on VSS: gm1 near 2 mS at 160 uA
-xrl YS Y VSS rppd w=2u l=120u                       $ about 16 kOhm, 0.6 V at 40 uA: keeps X of the winner 0.2 V above OUT at fast, 85 C, 3.0 V
-xcl YS Y cap_cmim w=12u l=12u                       $ bypass of RL, moves the pole of RL with the gate of M1 up
+xrl YS Y VSS rppd w=2u l=100u                       $ about 13 kOhm, 0.61 V at 47 uA: X of the winner 0.44 V above OUT at fast, 0.49 V below VDD at slow
+xcl YS Y cap_cmim w=20u l=20u                       $ 0.6 pF bypass of RL: the pole of RL with the gate of M1 sits well above crossover
 
 * SINK ON Y
 xmc Y VBNC sc VSS sg13_hv_nmos w=16u l=1u ng=2      $ cascode of the sink
-xms sc VBN VSS VSS sg13_hv_nmos w=16u l=2u ng=4      $ 40 uA, four bias diodes: the winning follower drives YS with 1/gm near 2 kOhm
+xms sc VBS VSS VSS sg13_hv_nmos w=16u l=2u ng=4      $ 47 uA, four reference diodes: the winning follower drives YS with 1/gm near 2 kOhm
 
 * POWER-DOWN PULL-DOWNS
 xpy Y PD VSS VSS sg13_hv_nmos w=2u l=0.45u

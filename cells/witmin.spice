@@ -1,9 +1,9 @@
 * Witmin: eight-input minimum selector driving the ADC sampling capacitor.
 .subckt witmin VIN0 VIN1 VIN2 VIN3 VIN4 VIN5 VIN6 VIN7 OUT IBIAS PD_LV PRE_LV VDD VDDD VSS
 xcore VIN0 VIN1 VIN2 VIN3 VIN4 VIN5 VIN6 VIN7 OUT YS VBP VBN PD PDB PRE PREB VDD VSS core
-xshunt YS OUT VBN VBNC PD VSS shunt
-xbias IBIAS VBP VBN VBNC PD PDB VDD VSS bias
-xpdpre VBP VBN VBNC PD PDB VDD VSS pd_pre
+xshunt YS OUT VBS VBNC PD VSS shunt
+xbias IBIAS VBP VBN VBNC VBS PD PDB VDD VSS bias
+xpdpre VBP VBN VBNC VBS PD PDB PRE VDD VSS pd_pre
 xlpd PD_LV PD PDB VDDD VDD VSS level_up
 xlpre PRE_LV PRE PREB VDDD VDD VSS level_up
 .ends witmin

@@ -69,3 +69,21 @@ def phase_margin(freq, mag, phase_deg):
     x_unity = x[last] - y[last] * (x[last + 1] - x[last]) / (y[last + 1] - y[last])
     phase = np.interp(x_unity, x, unwrapped_phase(phase_deg))
     return Margin(float(180.0 + phase), float(10.0 ** x_unity), len(index))
+
+
+def conditional_gains(freq, mag, phase_deg):
+    """|T| in dB at each crossing of -180 degrees below the last unity-gain crossing."""
+    margin = phase_margin(freq, mag, phase_deg)
+    x = np.log10(np.asarray(freq, dtype=float))
+    gain_db = 20.0 * np.log10(np.asarray(mag, dtype=float))
+    phase = unwrapped_phase(np.asarray(phase_deg, dtype=float)) + 180.0
+
+    # A crossing is kept where the phase passes -180 between two points below unity gain.
+    x_unity = np.log10(margin.f_unity)
+    gains = []
+    for index in np.flatnonzero(np.sign(phase[:-1]) * np.sign(phase[1:]) < 0):
+        fraction = phase[index] / (phase[index] - phase[index + 1])
+        x_cross = x[index] + fraction * (x[index + 1] - x[index])
+        if x_cross < x_unity:
+            gains.append(float(gain_db[index] + fraction * (gain_db[index + 1] - gain_db[index])))
+    return gains

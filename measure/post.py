@@ -9,7 +9,7 @@ import numpy as np
 
 from . import waves
 from .errors import MeasureError
-from .loop import phase_margin
+from .loop import conditional_gains, phase_margin
 from .transient import crossings, ripple_pp, sample, settle_time, windows, worst
 
 INPUTS = tuple(f"v(vin{k})" for k in range(8))
@@ -234,13 +234,23 @@ def wake(data, options):
 
 def loop(datasets, options):
     margins = [phase_margin(data["frequency"], data["tmag"], data["tphase"]) for data in datasets]
+    conditional = [conditional_gains(data["frequency"], data["tmag"], data["tphase"]) for data in datasets]
     figures = [("pm_deg", min(margin.pm_deg for margin in margins))]
-    for number, margin in enumerate(margins, 1):
+
+    # Gain where the phase passes -180 below crossover: printed only where such a crossing exists,
+    # so that a row on it fails once a loop has none and the row no longer fits the loop.
+    found = [gain for gains in conditional for gain in gains]
+    if found:
+        figures.append(("cond_gain_min_db", min(found)))
+    for number, (margin, gains) in enumerate(zip(margins, conditional), 1):
         figures += [
             (f"pm_{number}_deg", margin.pm_deg),
             (f"fu_{number}_mhz", margin.f_unity / 1e6),
             (f"crossings_{number}", margin.count),
+            (f"cond_crossings_{number}", len(gains)),
         ]
+        if gains:
+            figures.append((f"cond_gain_{number}_db", min(gains)))
     return figures
 
 

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError, waves
-from measure.loop import phase_margin, unwrapped_phase
+from measure.loop import conditional_gains, phase_margin, unwrapped_phase
 from measure.transient import crossings, ripple_pp, sample, settle_time, windows, worst
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -305,6 +305,38 @@ def unity(function, low, high):
     return math.sqrt(low * high)
 
 
+def conditional_loop(freq):
+    # Three poles take the phase past -180, two zeros bring it back before crossover.
+    s = 2j * math.pi * np.asarray(freq)
+    value = 1e6 * (1 + s / (2 * math.pi * 3e4)) * (1 + s / (2 * math.pi * 5e4))
+    for pole in (1e2, 1e3, 2e3, 1e8):
+        value = value / (1 + s / (2 * math.pi * pole))
+    return value
+
+
+def test_conditional_gains_at_both_crossings():
+    value = conditional_loop(FREQ)
+    gains = conditional_gains(FREQ, np.abs(value), np.degrees(np.angle(value)))
+    fine = np.logspace(0, 10, 200001)
+    fine_value = conditional_loop(fine)
+    phase = np.degrees(np.unwrap(np.angle(fine_value)))
+    index = np.flatnonzero(np.diff(np.sign(phase + 180)) != 0)
+    expected = [20 * math.log10(abs(fine_value[i])) for i in index]
+    assert len(expected) == 2
+    assert gains == pytest.approx(expected, abs=0.2)
+
+
+def test_conditional_gains_none_for_two_poles():
+    mag, phase = loop_gain(1000.0, [1e3, 1e6])
+    assert conditional_gains(FREQ, mag, phase) == []
+
+
+def test_conditional_gains_ignore_crossing_above_unity():
+    # Past crossover the phase of three poles falls through -180, which is no conditional region.
+    mag, phase = loop_gain(10.0, [1e3, 1e4, 1e5])
+    assert conditional_gains(FREQ, mag, phase) == []
+
+
 def test_phase_margin_two_poles():
     gain, f1, f2 = 1000.0, 1e3, 1e6
     mag, phase = loop_gain(gain, [f1, f2])
@@ -581,10 +613,25 @@ def test_post_loop_files(tmp_path, names):
     assert values["pm_deg"] == values["pm_2_deg"] < values["pm_3_deg"] < values["pm_1_deg"]
 
 
+def test_post_loop_conditional(tmp_path):
+    value = conditional_loop(FREQ)
+    write_wave(tmp_path / "loop_1.data", ["frequency", "tmag", "tphase"],
+               [FREQ, np.abs(value), np.degrees(np.angle(value))])
+    write_loop(tmp_path / "loop_2.data", 1000.0, [1e3, 1e6])
+    values = figures(post(tmp_path, "loop"))
+    gains = conditional_gains(FREQ, np.abs(value), np.degrees(np.angle(value)))
+    assert values["cond_crossings_1"] == 2
+    assert values["cond_gain_1_db"] == pytest.approx(min(gains), abs=1e-3)
+    assert values["cond_gain_min_db"] == pytest.approx(min(gains), abs=1e-3)
+    assert values["cond_crossings_2"] == 0
+    assert "cond_gain_2_db" not in values
+
+
 def test_post_loop_single_and_no_crossing(tmp_path):
     write_loop(tmp_path / "loop.data", 1000.0, [1e3, 1e6])
     values = figures(post(tmp_path, "loop"))
-    assert list(values) == ["pm_deg", "pm_1_deg", "fu_1_mhz", "crossings_1"]
+    assert list(values) == ["pm_deg", "pm_1_deg", "fu_1_mhz", "crossings_1", "cond_crossings_1"]
+    assert values["cond_crossings_1"] == 0
 
     write_loop(tmp_path / "loop.data", 0.5, [1e3, 1e6])
     failed(post(tmp_path, "loop"), "never crosses unity")
