@@ -1,7 +1,7 @@
 BUILD := build
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := scan accuracy ro roconv loop step wake power pdcurrent m2_vgs seqbench
+BENCHES := scan accuracy ro roconv loop step wake power pdcurrent novddd m2_vgs seqbench
 
 .PHONY: all rtl seqbench test typical m2-vgs plots
 

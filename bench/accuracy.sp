@@ -1,6 +1,7 @@
 Witmin accuracy: OUT minus the lowest input at 0.8, 1.3 and 1.8 V, each channel the lowest in turn
 .include $ROOT/cells/core.spice
 .include $ROOT/cells/witmin.spice
+.include $ROOT/cells/vddd_sense.spice
 .include $ROOT/bench/include/fixture.sp
 .include $ROOT/bench/include/awake.sp
 

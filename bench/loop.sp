@@ -23,8 +23,9 @@ xcore VIN0 VIN1 VIN2 VIN3 VIN4 VIN5 VIN6 VIN7 OUT YS_CORE VBP VBN PD PDB PRE PRE
 xshunt YS_SHUNT OUT VBN VBNC PD 0 shunt
 xbias IBIAS VBP VBN VBNC PD PDB VDD 0 bias
 xpdpre VBP VBN VBNC PD PDB VDD 0 pd_pre
-xlpd PD_LV PD PDB VDDD VDD 0 level_up
-xlpre PRE_LV PRE PREB VDDD VDD 0 level_up
+xlpd PD_LV PD PDB VDDD_OFF 0 VDDD VDD 0 level_up
+xlpre PRE_LV PRE PREB 0 VDDD_OFF VDDD VDD 0 level_up
+xvs VDDD VDDD_OFF PD VDD 0 vddd_sense
 xload OUT 0 cap_cmim w=36.5u l=36.5u
 
 * PROBE

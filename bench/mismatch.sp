@@ -1,6 +1,7 @@
 Witmin mismatch: OUT minus the lowest input, lowest input 1.8 V on channel 3, one mismatch sample a run
 .include $ROOT/cells/core.spice
 .include $ROOT/cells/witmin.spice
+.include $ROOT/cells/vddd_sense.spice
 .include $ROOT/bench/include/fixture.sp
 .include $ROOT/bench/include/awake.sp
 

@@ -1,6 +1,7 @@
 Witmin power-down current: an active row at 1.8 V, then enable drops and the supply current is averaged once power-down has settled
 .include $ROOT/cells/core.spice
 .include $ROOT/cells/witmin.spice
+.include $ROOT/cells/vddd_sense.spice
 .include $ROOT/bench/include/fixture.sp
 .include $ROOT/bench/include/clock.sp
 .include $ROOT/bench/include/sequencer.sp

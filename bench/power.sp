@@ -1,6 +1,7 @@
 Witmin active power: every input at 1.8 V, power of VDD, VDDD and the 10 uA reference taken from VDD, averaged over 200 ns once the macro has settled
 .include $ROOT/cells/core.spice
 .include $ROOT/cells/witmin.spice
+.include $ROOT/cells/vddd_sense.spice
 .include $ROOT/bench/include/fixture.sp
 .include $ROOT/bench/include/clock.sp
 .include $ROOT/bench/include/sequencer.sp

@@ -1,6 +1,7 @@
 Witmin output resistance: 1 A AC into OUT at 100 kHz, lowest input at 0.8, 1.3 and 1.8 V
 .include $ROOT/cells/core.spice
 .include $ROOT/cells/witmin.spice
+.include $ROOT/cells/vddd_sense.spice
 .include $ROOT/bench/include/fixture.sp
 .include $ROOT/bench/include/awake.sp
 

@@ -3,8 +3,9 @@ Witmin Ro against a conventional FVF: one regulated-cascode channel and one plai
 .include $ROOT/bench/include/awake.sp
 
 * SHARED BIAS AND LOGIC
-xlpd PD_LV PD PDB VDDD VDD 0 level_up
-xlpre PRE_LV PRE PREB VDDD VDD 0 level_up
+xlpd PD_LV PD PDB VDDD_OFF 0 VDDD VDD 0 level_up
+xlpre PRE_LV PRE PREB 0 VDDD_OFF VDDD VDD 0 level_up
+xvs VDDD VDDD_OFF PD VDD 0 vddd_sense
 xbias IBIAS VBP VBN VBNC PD PDB VDD 0 bias
 xpdpre VBP VBN VBNC PD PDB VDD 0 pd_pre
 

@@ -1,6 +1,7 @@
 Witmin row scan: the sequencer wakes the macro for eight rows with power-down between them, each channel the lowest once
 .include $ROOT/cells/core.spice
 .include $ROOT/cells/witmin.spice
+.include $ROOT/cells/vddd_sense.spice
 .include $ROOT/bench/include/fixture.sp
 .include $ROOT/bench/include/clock.sp
 .include $ROOT/bench/include/sequencer.sp

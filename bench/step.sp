@@ -1,6 +1,7 @@
 Witmin step settling: 0.4 V steps of the lowest input up and down at 0.8 to 1.2 V and at 1.4 to 1.8 V
 .include $ROOT/cells/core.spice
 .include $ROOT/cells/witmin.spice
+.include $ROOT/cells/vddd_sense.spice
 .include $ROOT/bench/include/fixture.sp
 .include $ROOT/bench/include/clock.sp
 .include $ROOT/bench/include/sequencer.sp

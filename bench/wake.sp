@@ -1,6 +1,7 @@
 Witmin wake-up: enable to OUT within 4 mV, three rows with power-down between them, the winner of each row lost the row before
 .include $ROOT/cells/core.spice
 .include $ROOT/cells/witmin.spice
+.include $ROOT/cells/vddd_sense.spice
 .include $ROOT/bench/include/fixture.sp
 .include $ROOT/bench/include/clock.sp
 .include $ROOT/bench/include/sequencer.sp

@@ -4,6 +4,7 @@ xcore VIN0 VIN1 VIN2 VIN3 VIN4 VIN5 VIN6 VIN7 OUT YS VBP VBN PD PDB PRE PREB VDD
 xshunt YS OUT VBN VBNC PD VSS shunt
 xbias IBIAS VBP VBN VBNC PD PDB VDD VSS bias
 xpdpre VBP VBN VBNC PD PDB VDD VSS pd_pre
-xlpd PD_LV PD PDB VDDD VDD VSS level_up
-xlpre PRE_LV PRE PREB VDDD VDD VSS level_up
+xlpd PD_LV PD PDB VDDD_OFF VSS VDDD VDD VSS level_up
+xlpre PRE_LV PRE PREB VSS VDDD_OFF VDDD VDD VSS level_up
+xvs VDDD VDDD_OFF PD VDD VSS vddd_sense
 .ends witmin

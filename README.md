@@ -11,14 +11,14 @@ VIN[k] --> M4 + R4 --Ii--> G[k] --> M3 + R3 senses OUT
                                                                    |   diode-OR of the eight X[k]    |
                                     M3 gate <----------------------+---------------------------------+
 IBIAS --> bias --> VBP, VBN, VBNC          pd_pre clamps the bias lines in power-down
-PD_LV, PRE_LV (1.2 V) --> level_up --> PD/PDB, PRE/PREB
+PD_LV, PRE_LV (1.2 V) --> level_up --> PD/PDB, PRE/PREB  vddd_sense forces PD high and PRE low while VDDD is absent
 ```
 
 In channel k, M4 and R4 turn VIN[k] into a current Ii that the M6/M5 mirror puts into G[k]. M3 with R3, a copy of M4 with R4, sinks Ii from G[k] at the level where OUT equals VIN[k]. M2 is the regulated cascode between X[k] and OUT. Only the channel with the lowest input keeps M2 in saturation, and its X is the highest, so it alone drives the shared follower node YS and, through the 0.6 V level shift of RL, the gate of the shared shunt M1.
 
 ## Results
 
-Figures from the schematic (transistors, estimated wire loads and the isolated well's junction). No part of the macro is drawn yet, so no figure is extracted. Every figure comes from `signoff sim signoff/witmin.toml BENCH --corner CORNER` at commit 92c07c4, one run a bench and corner (`make typical` repeats the typical column). The ro_against_conventional figure comes from the same command at the commit that builds the conventional FVF from rgc_cell itself.
+Figures from the schematic (transistors, estimated wire loads and the isolated well's junction). No part of the macro is drawn yet, so no figure is extracted. Every figure comes from `signoff sim signoff/witmin.toml BENCH --corner CORNER` at commit 92c07c4, one run a bench and corner (`make typical` repeats the typical column). The ro_against_conventional figure comes from the same command at the commit that builds the conventional FVF from rgc_cell itself, and the power-down and absent-supply rows from the commit that adds vddd_sense.
 
 | row | limit | typical | slow, -20 C, 3.0 V | fast, 85 C, 3.6 V |
 |---|---|---|---|---|
@@ -30,15 +30,17 @@ Figures from the schematic (transistors, estimated wire loads and the isolated w
 | wake_up, enable to OUT within 4 mV | 500 ns | 450 ns | 422 ns | 418 ns |
 | phase_margin, 2 pF, seven losers | 50 deg | 55.8 deg | 59.5 deg | 51.8 deg |
 | active_power, every input at 1.8 V | 2.5 mW | 1.97 mW | | |
-| powerdown_current (stretch) | 50 nA | 11.5 nA | | 18.4 nA |
+| powerdown_current (stretch) | 50 nA | 11.5 nA | | 18.6 nA |
 | ro_against_conventional (stretch) | 10 | 52.9 | | |
 | wake_low_input (own row): wake-up to 0.8 V on a channel that lost the row before | 500 ns | 450 ns | 422 ns | 418 ns |
-| powerdown_paths (own row): power-down current after a row at 1.8 V | 1000 nA | 11.5 nA | 9.7 nA | 18.4 nA |
+| powerdown_paths (own row): power-down current after a row at 1.8 V | 1000 nA | 11.5 nA | 9.7 nA | 18.6 nA |
+| vddd_absent_current (own row): VDD current after VDD ramps up with VDDD at 0 V | 1000 nA | 0.41 nA | 0.31 nA | 5.5 nA |
+| vddd_absent_pd, vddd_absent_pre (own rows): VDD - PD and PRE in the same run | 0.1 V | 0 V and 0.9 nV | 0 V and 4 pV | 0 V and 89 nV |
 | model_agreement | 5 mV | not built | | |
 | sequencer_bench, sequencer_reset | 0 | 0 and 0 | | |
 | sequencer slack and route | 0 | not built | | |
 
-The two rows marked as own are the project's, in `signoff/witmin.toml`. They keep the cases of a low input at wake-up and of current paths in power-down binding at every corner. The ripple of OUT over the last 100 ns of every wake-up and scan row stays below 0.1 mV at each corner. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+The rows marked as own are the project's, in `signoff/witmin.toml`. They keep the cases of a low input at wake-up, of current paths in power-down and of an absent logic supply binding at every corner. The ripple of OUT over the last 100 ns of every wake-up and scan row stays below 0.1 mV at each corner. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Sign-off
 
@@ -57,7 +59,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 
 | folder | contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a block: gm_in, rgc_cell, shunt, bias, pd_pre, level_up, and the upper levels core and witmin |
+| cells/ | one hand-written SPICE subcircuit a block: gm_in, rgc_cell, shunt, bias, pd_pre, level_up, vddd_sense, and the upper levels core and witmin |
 | bench/ | ngspice decks, one a row, and the includes for supplies, reference, clock and the sequencer in d_cosim |
 | rtl/ | wake-up sequencer, its d_cosim wrapper and its self-checking testbench |
 | measure/ | Python measurements of the waveform files (settling, ripple, row scan, phase margin) |
