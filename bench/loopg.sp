@@ -1,5 +1,6 @@
 Witmin local loop: double injection at the winner's G between M3 and M2, YS closed, lowest input at 0.8, 1.3 and 1.8 V
-.include $ROOT/cells/witmin.spice
+.include $ROOT/cells/gm_in.spice
+.include $ROOT/cells/rgc_cell.spice
 .include $ROOT/bench/include/awake.sp
 .param voltage_probe=1
 
@@ -43,8 +44,9 @@ cwys YS 0 60f
 xshunt YS OUT VBS VBNC PD 0 shunt
 xbias IBIAS VBP VBN VBNC VBS PD PDB VDD 0 bias
 xpdpre VBP VBN VBNC VBS PD PDB PRE VDD 0 pd_pre
-xlpd PD_LV PD PDB VDDD VDD 0 level_up
-xlpre PRE_LV PRE PREB VDDD VDD 0 level_up
+xlpd PD_LV PD PDB VDDD_OFF 0 VDDD VDD 0 level_up
+xlpre PRE_LV PRE PREB 0 VDDD_OFF VDDD VDD 0 level_up
+xvs VDDD VDDD_OFF PD VDD 0 vddd_sense
 xload OUT 0 cap_cmim w=36.5u l=36.5u
 
 * PROBE
