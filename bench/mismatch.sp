@@ -1,4 +1,4 @@
-Witmin mismatch: OUT minus the lowest input, lowest input 1.8 V on channel 3, one mismatch sample a run
+Witmin mismatch: OUT minus the lowest input on channel 3 at 1.8, 1.3 and 0.8 V, one mismatch sample a run
 .include $ROOT/cells/core.spice
 .include $ROOT/cells/witmin.spice
 .include $ROOT/bench/include/fixture.sp
@@ -15,12 +15,30 @@ vsrc6 src6 0 1.95
 vsrc7 src7 0 2.0
 
 .control
-op
-if abs(v(xdut.pd)) > 0.1
-  echo "mismatch: the macro is not awake at the operating point"
-  quit 1
+* The runner-up is channel 4, 50 mV above, and the rest step up 50 mV a channel from there.
+let offsets = vector(8)*0.05
+foreach level 1.8 1.3 0.8
+  let j = 0
+  while j < 8
+    let value = $level + offsets[(j - 3 + 8) % 8]
+    alter vsrc$&j dc = $&value
+    let j = j + 1
+  end
+  op
+  if abs(v(xdut.pd)) > 0.1
+    echo "mismatch: the macro is not awake at the operating point"
+    quit 1
+  end
+  let error_mv = (v(out) - v(vin3))*1000
+  if $level = 1.8
+    echo "err_mv = $&error_mv"
+  end
+  if $level = 1.3
+    echo "err_mid_mv = $&error_mv"
+  end
+  if $level = 0.8
+    echo "err_low_mv = $&error_mv"
+  end
 end
-let error_mv = (v(out) - v(vin3))*1000
-echo "err_mv = $&error_mv"
 .endc
 .end

@@ -9,9 +9,9 @@ xm2 X G OUT OUT sg13_hv_nmos w=8u l=1u             $ moderate inversion: gm2 low
 
 * BIAS CURRENT AND COMPENSATION
 xib X VBP VDD VDD sg13_hv_pmos w=24u l=1u ng=2      $ IB of 20 uA, VSDsat near 0.2 V
-xrz X xz VSS rppd w=2u l=34u                        $ about 4.4 kOhm: the zero with Cc lifts the phase through the dip of the G resonance
+xrz X xz VSS rppd w=2u l=37u                        $ about 4.8 kOhm: the zero with Cc lifts the phase through the dip of the G resonance
 xcc xz OUT cap_cmim w=32u l=32u                     $ Cc about 1.5 pF, across M2 so a losing cell loads nothing
-xcg G VSS cap_cmim w=11.5u l=11.5u                  $ CG about 0.2 pF, third pole of the loop
+xcg G VSS cap_cmim w=13u l=13u                      $ CG about 0.25 pF: damps the resonance of G with OUT, 20 dB of loop gain kept through the dip at fast
 
 * FOLLOWER INTO THE DIODE-OR
 xmf fd X YS VSS sg13_hv_nmos w=10u l=0.5u ng=2      $ 40 uA from the sink on Y

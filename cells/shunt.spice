@@ -2,7 +2,7 @@
 .subckt shunt YS OUT VBS VBNC PD VSS
 * SHUNT
 xm1 OUT Y VSS VSS sg13_hv_nmos w=100u l=0.5u ng=10  $ source on VSS: gm1 near 2 mS at 160 uA
-xrl YS Y VSS rppd w=2u l=100u                       $ about 13 kOhm, 0.61 V at 47 uA: X of the winner 0.44 V above OUT at fast, 0.49 V below VDD at slow
+xrl YS Y VSS rppd w=2u l=85u                        $ about 11 kOhm, 0.52 V at 47 uA: X of the winner 0.31 V above OUT at fast and 8 uA, and low enough at 0.8 V that the G clamp stays off
 xcl YS Y cap_cmim w=20u l=20u                       $ 0.6 pF bypass of RL: the pole of RL with the gate of M1 sits well above crossover
 
 * SINK ON Y
