@@ -1,9 +1,9 @@
 BUILD := build
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := scan accuracy ro roconv loop step wake power pdcurrent m2_vgs seqbench
+BENCHES := scan accuracy ro roconv loop step change wake power pdcurrent m2_vgs seqbench
 
-.PHONY: all rtl seqbench test typical m2-vgs plots
+.PHONY: all rtl seqbench test typical m2-vgs plots crossings FORCE
 
 all: rtl
 
@@ -34,3 +34,23 @@ m2-vgs:
 # DATASHEET CURVES
 plots: typical
 	$(PYTHON) doc/plots.py
+
+# CROSSING CORNERS
+# One signoff sim a bench over every crossing corner, one ngspice at a time, so that make -j2
+# runs two. A missed row gives a non-zero exit, which is ignored here because misses are results.
+CROSSINGS := corners/crossings.toml
+comma := ,
+space := $(subst x, ,x)
+TOML_NAMES = $(shell $(PYTHON) -c 'import sys, tomllib; print(*(entry["name"] for entry in tomllib.load(open(sys.argv[1], "rb"))[sys.argv[2]]))' $(1) $(2))
+CROSSING_CORNERS := $(call TOML_NAMES,$(CROSSINGS),corner)
+CROSSING_BENCHES := $(filter $(call TOML_NAMES,signoff/witmin.toml,bench),accuracy loop loopg step wake pdcurrent change novddd)
+CROSSING_LOGS := $(CROSSING_BENCHES:%=$(BUILD)/crossings/%.log)
+
+crossings: $(CROSSING_LOGS)
+	$(PYTHON) doc/crossings.py $(CROSSINGS) $(CROSSING_BENCHES) > doc/crossings.md
+
+$(BUILD)/crossings/%.log: FORCE | rtl
+	mkdir -p $(dir $@)
+	-signoff sim $(CROSSINGS) $* --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) -j 1 > $@ 2>&1
+
+FORCE:

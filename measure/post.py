@@ -37,7 +37,7 @@ def seconds(text):
     return value
 
 
-def positive_seconds(text):
+def positive(text):
     value = seconds(text)
     if value <= 0:
         raise argparse.ArgumentTypeError(f"'{text}' must be positive")
@@ -173,20 +173,18 @@ def accuracy(data, options):
     ]
 
 
-def step(data, options):
-    t, win, out = data["time"], data["v(vin3)"], data["v(out)"]
-    edges = options.edges
-    settles = []
+def _edges(t, moving, edges, window):
+    starts = []
     for number, nominal in enumerate(edges, 1):
-        before = sample(t, win, nominal - EDGE_SEARCH)
-        after = sample(t, win, nominal + EDGE_SEARCH)
+        before = sample(t, moving, nominal - EDGE_SEARCH)
+        after = sample(t, moving, nominal + EDGE_SEARCH)
         if abs(after - before) <= 2 * SETTLE_TOLERANCE:
             raise MeasureError(
                 f"edge {number} at {nominal * 1e9:.3f} ns: input moves only "
                 f"{1e3 * (after - before):.3f} mV")
 
         direction = "rise" if after > before else "fall"
-        found = crossings(t, win, (before + after) / 2, direction)
+        found = crossings(t, moving, (before + after) / 2, direction)
         found = found[np.abs(found - nominal) <= EDGE_SEARCH]
         if len(found) == 0:
             raise MeasureError(
@@ -196,11 +194,46 @@ def step(data, options):
         # The final value is taken at the window end, so that end must come before the
         # next edge moves the input again.
         start = found[0]
-        end = start + options.settle_window
+        end = start + window
         if number < len(edges) and end > edges[number]:
             raise MeasureError(
                 f"edge {number}: settle window ends at {end * 1e9:.3f} ns, "
                 f"after the next edge at {edges[number] * 1e9:.3f} ns")
+        starts.append((start, direction))
+    return starts
+
+
+def step(data, options):
+    t, win, out = data["time"], data["v(vin3)"], data["v(out)"]
+    settles = [1e9 * settle_time(t, out, start, start + options.settle_window, SETTLE_TOLERANCE)
+               for start, _ in _edges(t, win, options.edges, options.settle_window)]
+    return [("settle_ns", max(settles)), *_numbered("settle", settles, "ns")]
+
+
+def change(data, options):
+    t, moving, out = data["time"], data["v(vin3)"], data["v(out)"]
+    if options.hold >= options.settle_window:
+        raise MeasureError("--hold must be shorter than --settle-window")
+
+    settles = []
+    for number, (start, direction) in enumerate(_edges(t, moving, options.edges, options.settle_window), 1):
+        end = start + options.settle_window
+
+        # OUT must be steady before the next edge, or the value at the window end is
+        # not its final value and the settle time would be read too short.
+        drift = ripple_pp(t, out, end, options.hold)
+        if drift > SETTLE_TOLERANCE / 2:
+            raise MeasureError(
+                f"edge {number}: OUT still moves {1e3 * drift:.3f} mV in the {options.hold * 1e9:g} ns "
+                f"before {end * 1e9:.3f} ns, so it does not reach its final value")
+
+        # A winner that does not hand over leaves OUT where it was, which settles in no time.
+        expected = options.out_move if direction == "rise" else -options.out_move
+        moved = sample(t, out, end) - sample(t, out, start - EDGE_SEARCH)
+        if abs(moved - expected) > options.out_move / 2:
+            raise MeasureError(
+                f"edge {number}: OUT moves {1e3 * moved:.3f} mV, expected {1e3 * expected:.3f} mV")
+
         settles.append(1e9 * settle_time(t, out, start, end, SETTLE_TOLERANCE))
 
     return [("settle_ns", max(settles)), *_numbered("settle", settles, "ns")]
@@ -253,7 +286,13 @@ BENCHES = {
     ]),
     "step": (single("step.data", ("time", "v(vin3)", "v(out)")), step, [
         ("--edges", dict(type=time_list, required=True, help="nominal edge times in s")),
-        ("--settle-window", dict(type=positive_seconds, required=True, help="s from each edge to its final value")),
+        ("--settle-window", dict(type=positive, required=True, help="s from each edge to its final value")),
+    ]),
+    "change": (single("change.data", ("time", "v(vin3)", "v(out)")), change, [
+        ("--edges", dict(type=time_list, required=True, help="nominal edge times of v(vin3) in s")),
+        ("--settle-window", dict(type=positive, required=True, help="s from each edge to its final value")),
+        ("--hold", dict(type=positive, required=True, help="s before the window end in which OUT must be steady")),
+        ("--out-move", dict(type=positive, required=True, help="expected size of the OUT step in V")),
     ]),
     "wake": (single("wake.data", ("time", "v(en)", "v(out)")), wake, [
         ("--end", dict(type=seconds, help="time of the final value in s")),

@@ -523,6 +523,99 @@ def test_post_step_rejects(tmp_path):
     failed(post(tmp_path, "step", "--edges", "200e-9"), "--settle-window")
 
 
+CHANGE_EDGES = [200 * NS, 800 * NS, 1400 * NS]
+CHANGE_OPTIONS = ("--edges", "200e-9,800e-9,1400e-9", "--settle-window", "590e-9", "--hold", "100e-9",
+                  "--out-move", "50e-3")
+
+
+def change_case(folder, responses, edges=CHANGE_EDGES):
+    # The winner at 0.8 V steps to 0.9 V and back, and OUT follows the runner-up at 0.85 V.
+    t = np.arange(0, 2000 * NS, 0.1 * NS)
+    levels = [0.8, 0.9, 0.8, 0.9]
+    points, values = [0.0], [levels[0]]
+    for edge, before, after in zip(edges, levels, levels[1:]):
+        points += [edge, edge + 2 * NS]
+        values += [before, after]
+    moving = np.interp(t, points, values)
+
+    out = np.full_like(t, 0.803)
+    for edge, response in zip(CHANGE_EDGES, responses):
+        before = out[np.searchsorted(t, edge)]
+        after = 0.853 if before < 0.83 else 0.803
+        late = t >= edge + 1 * NS
+        out = np.where(late, after + (before - after) * response(t - edge - 1 * NS), out)
+    write_wave(folder / "change.data", ["time", "v(vin3)", "v(out)"], [t, moving, out])
+
+
+def decay(tau):
+    return lambda t: np.exp(-t / tau)
+
+
+def ringing(tau, frequency):
+    return lambda t: np.exp(-t / tau) * np.cos(2 * math.pi * frequency * t)
+
+
+@pytest.mark.parametrize("taus", [(10, 20, 15), (20, 15, 10)])
+def test_post_change_exponential(tmp_path, taus):
+    change_case(tmp_path, [decay(tau * NS) for tau in taus])
+    values = figures(post(tmp_path, "change", *CHANGE_OPTIONS))
+    assert list(values) == ["settle_ns", "settle_1_ns", "settle_2_ns", "settle_3_ns"]
+
+    # Settling counts from the input crossing, 1 ns into the edge, which is where OUT starts.
+    factor = math.log(50e-3 / 4e-3)
+    for number, tau in enumerate(taus, 1):
+        assert values[f"settle_{number}_ns"] == pytest.approx(tau * factor, abs=0.05)
+    assert values["settle_ns"] == pytest.approx(20 * factor, abs=0.05)
+
+
+def test_post_change_ringing_outlasts_band(tmp_path):
+    tau, frequency = 80 * NS, 20e6
+    change_case(tmp_path, [decay(10 * NS), ringing(tau, frequency), decay(10 * NS)])
+    values = figures(post(tmp_path, "change", *CHANGE_OPTIONS))
+
+    # The final value is OUT at the window end, 589 ns after the start of the response.
+    response = ringing(tau, frequency)
+    dense = np.arange(0, 589 * NS, 1e-3 * NS)
+    outside = np.abs(50e-3 * (response(dense) - response(589 * NS))) > 4e-3
+    expected = dense[np.flatnonzero(outside)[-1]] / NS
+    assert values["settle_2_ns"] == pytest.approx(expected, abs=0.05)
+    assert values["settle_ns"] == values["settle_2_ns"] > 150
+
+
+@pytest.mark.parametrize("response", [decay(400 * NS), ringing(2000 * NS, 20e6)])
+def test_post_change_never_settles(tmp_path, response):
+    change_case(tmp_path, [decay(10 * NS), response, decay(10 * NS)])
+    failed(post(tmp_path, "change", *CHANGE_OPTIONS), "edge 2: OUT still moves")
+
+
+@pytest.mark.parametrize("response, moved", [
+    (lambda t: np.ones_like(t), "0.000"),
+    (lambda t: 2 - np.exp(-t / (10 * NS)), "50.000"),
+])
+def test_post_change_wrong_move(tmp_path, response, moved):
+    change_case(tmp_path, [decay(10 * NS), response, decay(10 * NS)])
+    failed(post(tmp_path, "change", *CHANGE_OPTIONS), f"edge 2: OUT moves {moved} mV, expected -50.000 mV")
+
+
+def test_post_change_missing_edge(tmp_path):
+    change_case(tmp_path, [decay(10 * NS)] * 3, edges=CHANGE_EDGES[:2])
+    failed(post(tmp_path, "change", *CHANGE_OPTIONS), "edge 3 at 1400.000 ns: input moves only 0.000 mV")
+
+    change_case(tmp_path, [decay(10 * NS)] * 3, edges=[200 * NS, 830 * NS, 1400 * NS])
+    failed(post(tmp_path, "change", *CHANGE_OPTIONS), "edge 2 at 800.000 ns: input moves only 0.000 mV")
+
+
+def test_post_change_rejects_options(tmp_path):
+    change_case(tmp_path, [decay(10 * NS)] * 3)
+    arguments = list(CHANGE_OPTIONS)
+    arguments[arguments.index("--hold") + 1] = "600e-9"
+    failed(post(tmp_path, "change", *arguments), "--hold must be shorter")
+    failed(post(tmp_path, "change", *CHANGE_OPTIONS[:6]), "--out-move")
+    arguments = list(CHANGE_OPTIONS)
+    arguments[arguments.index("--settle-window") + 1] = "610e-9"
+    failed(post(tmp_path, "change", *arguments), "after the next edge")
+
+
 def wake_case(folder):
     t = np.arange(0, 2500 * NS, 0.1 * NS)
     enable = logic(t, [100 * NS, 1100 * NS, 1500 * NS])

@@ -34,11 +34,12 @@ Figures from the schematic (transistors, estimated wire loads and the isolated w
 | ro_against_conventional (stretch) | 10 | 52.9 | | |
 | wake_low_input (own row): wake-up to 0.8 V on a channel that lost the row before | 500 ns | 450 ns | 422 ns | 418 ns |
 | powerdown_paths (own row): power-down current after a row at 1.8 V | 1000 nA | 11.5 nA | 9.7 nA | 18.4 nA |
+| winner_change (own row): the winner steps 100 mV up and back at 0.8 and 1.8 V, OUT within 4 mV | 150 ns | no value | no value | no value |
 | model_agreement | 5 mV | not built | | |
 | sequencer_bench, sequencer_reset | 0 | 0 and 0 | | |
 | sequencer slack and route | 0 | not built | | |
 
-The two rows marked as own are the project's, in `signoff/witmin.toml`. They keep the cases of a low input at wake-up and of current paths in power-down binding at every corner. The ripple of OUT over the last 100 ns of every wake-up and scan row stays below 0.1 mV at each corner. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+The three rows marked as own are the project's, in `signoff/witmin.toml`. They keep the cases of a low input at wake-up, of current paths in power-down and of a winner change while awake binding at every corner. The winner change has no value yet, because the runner-up takes over too late after the winner steps up at 0.8 V (see `signoff/pending`). The ripple of OUT over the last 100 ns of every wake-up and scan row stays below 0.1 mV at each corner. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Sign-off
 
@@ -50,6 +51,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 |---|---|
 | main job: the whole macro at typical, every bench, figures printed | `make typical` |
 | tests: pytest, then `signoff run` on each configuration in signoff/ | `make test` |
+| crossing corners: the shortest bench of each block at each corner of `corners/crossings.toml`, written to `doc/crossings.md` | `make -j2 crossings` |
 
 `.ci/run` installs what the project uses and runs `make test`. `make m2-vgs` repeats the body-effect measurement of M2 at slow, -20 C.
 
@@ -64,4 +66,5 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | layout/ | our own measurement of two kit rules (LU.b and the wide-metal spaces) on the drawn GDS |
 | tests/ | pytest tests of the measurements and the rule script, test inputs, planted faults |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
-| doc/ | design review table, datasheet and design notes |
+| corners/ | crossing corners, which CI does not run |
+| doc/ | design review table, datasheet, design notes and the crossing-corner results |

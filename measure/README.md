@@ -29,6 +29,7 @@ A complex vector is written as two adjacent columns under the same name (real pa
 | `scan` | `scan.data`: time, v(ready), v(out), v(vin0) to v(vin7) | `--rows N` | `err_abs_max_mv`, `err_worst_mv`, `ripple_mv`, `rows` |
 | `accuracy` | `accuracy.data`: time, v(out), v(vin0) to v(vin7) | `--at T1,T2,...` | `err_abs_max_mv`, `err_worst_mv`, `err_N_mv` |
 | `step` | `step.data`: time, v(vin3) (the stepping channel), v(out) | `--edges T1,T2,...`, `--settle-window W` | `settle_ns`, `settle_N_ns` |
+| `change` | `change.data`: time, v(vin3) (the winner that steps), v(out) | `--edges T1,T2,...`, `--settle-window W`, `--hold H`, `--out-move V` | `settle_ns`, `settle_N_ns` |
 | `wake` | `wake.data`: time, v(en), v(out) | `--end T` or `--segments A1:E1,A2:E2,...` | `settle_ns`, `ripple_mv`, and with segments `settle_N_ns`, `ripple_N_mv` |
 | `loop` | `loop.data` and/or `loop_*.data`: frequency, tmag, tphase | none | `pm_deg`, `pm_N_deg`, `fu_N_mhz`, `crossings_N` |
 
@@ -43,6 +44,15 @@ A row is an interval where v(ready) is above 0.6 V. An interval that is still op
 ### Step
 
 For each nominal edge, the input levels are taken 20 ns before and 20 ns after it, and the edge is the first crossing of their midpoint within 20 ns of the nominal time. The input must move by more than 8 mV. Settling is counted from that crossing to within 4 mV of the value of OUT at the crossing plus `--settle-window`. That window must end before the next nominal edge, so `--settle-window` should be a few ns shorter than the edge spacing.
+
+### Winner change
+
+The edges are found as for the step. The input moves by 100 mV but OUT only by `--out-move` (50 mV), because the runner-up takes over above the old level and the old winner takes back over below it. For each edge two checks come before the settle time:
+
+- OUT must vary by at most 2 mV peak to peak over the `--hold` window (100 ns) before the window end. Otherwise OUT has not reached its final value, and a settle time read against the value at the window end would be too short.
+- OUT must move in the direction of the input, by `--out-move` within half of it, from 20 ns before the edge to the window end. A winner that never hands over leaves OUT where it was, which would read as settled at once.
+
+Either failure, like a missing edge, fails the run.
 
 ### Wake-up
 
