@@ -117,7 +117,7 @@ def main(config_path, benches):
     ]
     for corner in corners:
         passives = [corner.get(key, "typical") for key in ("res", "cap", "hbt")]
-        out.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} | "
+        out.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:.1f} | {corner['temp']:g} | "
                    f"{' | '.join(passives)} | {corner.get('params', {}).get('vddd', '')} |")
     out += [
         "",

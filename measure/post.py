@@ -215,7 +215,8 @@ def change(data, options):
     if options.hold >= options.settle_window:
         raise MeasureError("--hold must be shorter than --settle-window")
 
-    settles = []
+    # Every edge is judged before the run fails, so that the message names each edge that missed.
+    settled_edges, problems = [], []
     for number, (start, direction) in enumerate(_edges(t, moving, options.edges, options.settle_window), 1):
         end = start + options.settle_window
 
@@ -223,19 +224,24 @@ def change(data, options):
         # not its final value and the settle time would be read too short.
         drift = ripple_pp(t, out, end, options.hold)
         if drift > SETTLE_TOLERANCE / 2:
-            raise MeasureError(
+            problems.append(
                 f"edge {number}: OUT still moves {1e3 * drift:.3f} mV in the {options.hold * 1e9:g} ns "
                 f"before {end * 1e9:.3f} ns, so it does not reach its final value")
+            continue
 
         # A winner that does not hand over leaves OUT where it was, which settles in no time.
         expected = options.out_move if direction == "rise" else -options.out_move
         moved = sample(t, out, end) - sample(t, out, start - EDGE_SEARCH)
         if abs(moved - expected) > options.out_move / 2:
-            raise MeasureError(
-                f"edge {number}: OUT moves {1e3 * moved:.3f} mV, expected {1e3 * expected:.3f} mV")
+            problems.append(f"edge {number}: OUT moves {1e3 * moved:.3f} mV, expected {1e3 * expected:.3f} mV")
+            continue
 
-        settles.append(1e9 * settle_time(t, out, start, end, SETTLE_TOLERANCE))
+        settled_edges.append((number, 1e9 * settle_time(t, out, start, end, SETTLE_TOLERANCE)))
 
+    if problems:
+        settled = [f"edge {number} settles in {settle:.1f} ns" for number, settle in settled_edges]
+        raise MeasureError("; ".join(problems + settled))
+    settles = [settle for _, settle in settled_edges]
     return [("settle_ns", max(settles)), *_numbered("settle", settles, "ns")]
 
 

@@ -597,6 +597,17 @@ def test_post_change_wrong_move(tmp_path, response, moved):
     failed(post(tmp_path, "change", *CHANGE_OPTIONS), f"edge 2: OUT moves {moved} mV, expected -50.000 mV")
 
 
+def test_post_change_names_every_miss(tmp_path):
+    change_case(tmp_path, [decay(400 * NS), decay(10 * NS), lambda t: np.ones_like(t)])
+    result = post(tmp_path, "change", *CHANGE_OPTIONS)
+    failed(result, "edge 1: OUT still moves")
+    assert "edge 3: OUT moves 0.000 mV, expected 50.000 mV" in result.stderr
+
+    # Edge 2 starts where edge 1 left OUT, short of its final value.
+    swing = 50e-3 * (1 - math.exp(-599 / 400))
+    assert f"edge 2 settles in {10 * math.log(swing / 4e-3):.1f} ns" in result.stderr
+
+
 def test_post_change_missing_edge(tmp_path):
     change_case(tmp_path, [decay(10 * NS)] * 3, edges=CHANGE_EDGES[:2])
     failed(post(tmp_path, "change", *CHANGE_OPTIONS), "edge 3 at 1400.000 ns: input moves only 0.000 mV")

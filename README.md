@@ -39,7 +39,7 @@ Figures from the schematic (transistors, estimated wire loads and the isolated w
 | sequencer_bench, sequencer_reset | 0 | 0 and 0 | | |
 | sequencer slack and route | 0 | not built | | |
 
-The three rows marked as own are the project's, in `signoff/witmin.toml`. They keep the cases of a low input at wake-up, of current paths in power-down and of a winner change while awake binding at every corner. The winner change has no value yet, because the runner-up takes over too late after the winner steps up at 0.8 V (see `signoff/pending`). The ripple of OUT over the last 100 ns of every wake-up and scan row stays below 0.1 mV at each corner. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+The three rows marked as own are the project's, in `signoff/witmin.toml`. They keep the cases of a low input at wake-up, of current paths in power-down and of a winner change while awake binding at every corner. The winner change has no value yet, because the runner-up takes over too late after the winner steps up at 0.8 V (see `doc/notes/winner-change.md`). The ripple of OUT over the last 100 ns of every wake-up and scan row stays below 0.1 mV at each corner. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Sign-off
 

@@ -52,7 +52,7 @@ The edges are found as for the step. The input moves by 100 mV but OUT only by `
 - OUT must vary by at most 2 mV peak to peak over the `--hold` window (100 ns) before the window end. Otherwise OUT has not reached its final value, and a settle time read against the value at the window end would be too short.
 - OUT must move in the direction of the input, by `--out-move` within half of it, from 20 ns before the edge to the window end. A winner that never hands over leaves OUT where it was, which would read as settled at once.
 
-Either failure, like a missing edge, fails the run.
+Either failure, like a missing edge, fails the run. Its message names every edge that missed and gives the settle time of the others.
 
 ### Wake-up
 
