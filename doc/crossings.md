@@ -8,12 +8,12 @@ The three corners of the specification move process, supply, temperature and pas
 
 | corner | process | VDD (V) | temperature (C) | res | cap | hbt | vddd (V) |
 |---|---|---|---|---|---|---|---|
-| ss_cold_bcs | ss | 3 | -20 | bcs | bcs | typical | 1.08 |
-| ff_hot_3v0 | ff | 3 | 85 | bcs | bcs | bcs | 1.08 |
+| ss_cold_bcs | ss | 3.0 | -20 | bcs | bcs | typical | 1.08 |
+| ff_hot_3v0 | ff | 3.0 | 85 | bcs | bcs | bcs | 1.08 |
 | ff_hot_wcs | ff | 3.6 | 85 | wcs | wcs | typical | 1.32 |
-| sf_cold | sf | 3 | -20 | typical | typical | typical | 1.08 |
+| sf_cold | sf | 3.0 | -20 | typical | typical | typical | 1.08 |
 | sf_hot | sf | 3.6 | 85 | typical | typical | typical | 1.32 |
-| fs_cold | fs | 3 | -20 | typical | typical | typical | 1.08 |
+| fs_cold | fs | 3.0 | -20 | typical | typical | typical | 1.08 |
 | fs_hot | fs | 3.6 | 85 | typical | typical | typical | 1.32 |
 
 ## Results
@@ -33,14 +33,14 @@ Figures are from the schematic netlists. A missed figure is in bold.
 
 ## Misses
 
-- winner_change at ss_cold_bcs: no value (the post of bench change exited with 1: measure.post: edge 1: OUT still moves 213.678 mV in the 100 ns before 1591.043 ns, so it does not reach its final value)
-- winner_change at ff_hot_3v0: no value (the post of bench change exited with 1: measure.post: edge 1: OUT still moves 139.632 mV in the 100 ns before 1591.043 ns, so it does not reach its final value)
-- winner_change at ff_hot_wcs: no value (the post of bench change exited with 1: measure.post: edge 1: OUT moves 99.620 mV, expected 50.000 mV)
-- winner_change at sf_cold: no value (the post of bench change exited with 1: measure.post: edge 1: OUT still moves 224.466 mV in the 100 ns before 1591.042 ns, so it does not reach its final value)
-- winner_change at sf_hot: no value (the post of bench change exited with 1: measure.post: edge 1: OUT moves 99.735 mV, expected 50.000 mV)
-- winner_change at fs_cold: no value (the post of bench change exited with 1: measure.post: edge 1: OUT still moves 221.087 mV in the 100 ns before 1591.042 ns, so it does not reach its final value)
-- winner_change at fs_hot: no value (the post of bench change exited with 1: measure.post: edge 1: OUT still moves 4.893 mV in the 100 ns before 1591.042 ns, so it does not reach its final value)
+- winner_change at ss_cold_bcs: no value (the post of bench change exited with 1: measure.post: edge 1: OUT still moves 213.678 mV in the 100 ns before 1591.043 ns, so it does not reach its final value; edge 2 settles in 468.6 ns; edge 3 settles in 144.1 ns; edge 4 settles in 145.7 ns)
+- winner_change at ff_hot_3v0: no value (the post of bench change exited with 1: measure.post: edge 1: OUT still moves 139.632 mV in the 100 ns before 1591.043 ns, so it does not reach its final value; edge 2 settles in 432.3 ns; edge 3 settles in 147.5 ns; edge 4 settles in 122.6 ns)
+- winner_change at ff_hot_wcs: no value (the post of bench change exited with 1: measure.post: edge 1: OUT moves 99.620 mV, expected 50.000 mV; edge 2: OUT moves -99.882 mV, expected -50.000 mV; edge 3 settles in 331.2 ns; edge 4 settles in 334.5 ns)
+- winner_change at sf_cold: no value (the post of bench change exited with 1: measure.post: edge 1: OUT still moves 224.466 mV in the 100 ns before 1591.042 ns, so it does not reach its final value; edge 2: OUT moves 124.204 mV, expected -50.000 mV; edge 3 settles in 145.4 ns; edge 4 settles in 169.2 ns)
+- winner_change at sf_hot: no value (the post of bench change exited with 1: measure.post: edge 1: OUT moves 99.735 mV, expected 50.000 mV; edge 2: OUT moves -99.961 mV, expected -50.000 mV; edge 3 settles in 314.5 ns; edge 4 settles in 320.4 ns)
+- winner_change at fs_cold: no value (the post of bench change exited with 1: measure.post: edge 1: OUT still moves 221.087 mV in the 100 ns before 1591.042 ns, so it does not reach its final value; edge 2: OUT moves -10.556 mV, expected -50.000 mV; edge 3 settles in 139.7 ns; edge 4 settles in 141.8 ns)
+- winner_change at fs_hot: no value (the post of bench change exited with 1: measure.post: edge 1: OUT still moves 4.893 mV in the 100 ns before 1591.042 ns, so it does not reach its final value; edge 2: OUT moves -99.642 mV, expected -50.000 mV; edge 3 settles in 281.8 ns; edge 4 settles in 285.1 ns)
 
 ## Run
 
-`make crossings` at commit 64916fd ran `signoff sim corners/crossings.toml BENCH --corner ss_cold_bcs,ff_hot_3v0,ff_hot_wcs,sf_cold,sf_hot,fs_cold,fs_hot -j 1` for each of the benches accuracy, loop, step, wake, pdcurrent, change, and this script read `spec/values.csv` of each run.
+`make crossings` at commit 516ce59 ran `signoff sim corners/crossings.toml BENCH --corner ss_cold_bcs,ff_hot_3v0,ff_hot_wcs,sf_cold,sf_hot,fs_cold,fs_hot -j 1` for each of the benches accuracy, loop, step, wake, pdcurrent, change, and this script read `spec/values.csv` of each run.
