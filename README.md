@@ -36,6 +36,7 @@ Figures from the schematic (transistors, estimated wire loads and the isolated w
 | powerdown_paths (own row): power-down current after a row at 1.8 V | 1000 nA | 11.5 nA | 9.7 nA | 18.6 nA |
 | vddd_absent_current (own row): VDD current after VDD ramps up with VDDD at 0 V | 1000 nA | 0.41 nA | 0.31 nA | 5.5 nA |
 | vddd_absent_pd, vddd_absent_pre (own rows): VDD - PD and PRE in the same run | 0.1 V | 0 V and 0.9 nV | 0 V and 4 pV | 0 V and 89 nV |
+| winner_change (own row): the winner steps 100 mV up and back at 0.8 and 1.8 V, OUT within 4 mV | 150 ns | no value | no value | no value |
 | model_agreement | 5 mV | not built | | |
 | sequencer_bench, sequencer_reset | 0 | 0 and 0 | | |
 | sequencer slack and route | 0 | not built | | |
@@ -52,6 +53,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 |---|---|
 | main job: the whole macro at typical, every bench, figures printed | `make typical` |
 | tests: pytest, then `signoff run` on each configuration in signoff/ | `make test` |
+| crossing corners: the shortest bench of each block at each corner of `corners/crossings.toml`, written to `doc/crossings.md` | `make -j2 crossings` |
 
 `.ci/run` installs what the project uses and runs `make test`. `make m2-vgs` repeats the body-effect measurement of M2 at slow, -20 C.
 
@@ -66,4 +68,5 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | layout/ | our own measurement of two kit rules (LU.b and the wide-metal spaces) on the drawn GDS |
 | tests/ | pytest tests of the measurements and the rule script, test inputs, planted faults |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
-| doc/ | design review table, datasheet and design notes |
+| corners/ | crossing corners, which CI does not run |
+| doc/ | design review table, datasheet, design notes and the crossing-corner results |
