@@ -1,4 +1,6 @@
 Witmin Ro against a conventional FVF: one regulated-cascode channel and one plain FVF with the same M2, IB, Cc, follower and shunt
+.include $ROOT/cells/gm_in.spice
+.include $ROOT/cells/rgc_cell.spice
 .include $ROOT/bench/include/supplies.sp
 .include $ROOT/bench/include/awake.sp
 

@@ -19,8 +19,4 @@ xc7 G7 OUT YS VBP PD PDB PREB VDD VSS rgc_cell
 
 * SHARED ISOLATED P-WELL
 xiso OUT VDD VSS isolbox w=40u l=16u               $ the eight M2 in one island tied to OUT
-
-* ESTIMATED WIRE LOADS
-cwo OUT VSS 100f
-cwys YS VSS 60f
 .ends core

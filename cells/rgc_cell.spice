@@ -25,8 +25,4 @@ xgc VDD X G VSS sg13_hv_nmos w=1u l=2u             $ weak and long: sub-nA into 
 * G PULL-UP IN POWER-DOWN AND PRECHARGE
 xpd G PDB VDD VDD sg13_hv_pmos w=2u l=0.4u
 xpp G PREB VDD VDD sg13_hv_pmos w=2u l=0.4u
-
-* ESTIMATED WIRE LOADS
-cwg G VSS 10f
-cwx X VSS 10f
 .ends rgc_cell

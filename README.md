@@ -18,7 +18,7 @@ In channel k, M4 and R4 turn VIN[k] into a current Ii that the M6/M5 mirror puts
 
 ## Results
 
-Figures from the schematic (transistors, estimated wire loads and the isolated well's junction). No part of the macro is drawn yet, so no figure is extracted. Every figure comes from `signoff sim signoff/witmin.toml BENCH --corner CORNER` at commit 92c07c4, one run a bench and corner (`make typical` repeats the typical column). The ro_against_conventional figure comes from the same command at the commit that builds the conventional FVF from rgc_cell itself.
+Figures from the schematic (transistors, estimated wire loads and the isolated well's junction), taken before the core was drawn. Every figure comes from `signoff sim signoff/witmin.toml BENCH --corner CORNER` at commit 92c07c4, one run a bench and corner (`make typical` repeats the typical column). The ro_against_conventional figure comes from the same command at the commit that builds the conventional FVF from rgc_cell itself.
 
 | row | limit | typical | slow, -20 C, 3.0 V | fast, 85 C, 3.6 V |
 |---|---|---|---|---|
@@ -40,6 +40,21 @@ Figures from the schematic (transistors, estimated wire loads and the isolated w
 
 The two rows marked as own are the project's, in `signoff/witmin.toml`. They keep the cases of a low input at wake-up and of current paths in power-down binding at every corner. The ripple of OUT over the last 100 ns of every wake-up and scan row stays below 0.1 mV at each corner. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
+## Layout
+
+![Drawn core](doc/img/core.png)
+
+The core (eight channels and the isolated p-well of the eight M2) is drawn by `layout/core.py` with the kit's PCells and measures 244.0 x 201.6 um, more than the 200 x 150 um of the plan. Four channels sit above the spine that holds the isolated p-well, and four mirrored ones below it. In each channel the PMOS row with the M5/M6 mirror is at the outer edge, the R3/R4 strips are in the middle, and the NMOS row with M3/M4 is next to the spine. Cc lies over the strips and CG over the NMOS row. OUT and YS are straps along the spine, and the supply and bias connectors are on the left edge. Dummy strips and transistors close both ends of the array.
+
+| check | result |
+|---|---|
+| DRC, kit's KLayout deck with its extra rules | no violation |
+| LVS by Magic and netgen, without the isolbox | 168 devices and 18 ports match |
+| the core's extraction, with the isolbox, against the schematic | match |
+| wiring capacitance, C only | 3.86 pF |
+
+Magic does not extract the isolbox, and signoff's LVS cannot read it in a schematic. So `layout/extract_core.py` writes the core's netlist from Magic's devices and capacitance and adds the isolbox with the nets of its wells. signoff compares that netlist with the schematic (`signoff extract signoff/witmin.toml core`) and simulates it in place of the schematic. The DRC and the Magic LVS come from `signoff run --only drawn` on a configuration of kind analog for the core, which `signoff/pending` still lists. With the extracted core, the accuracy bench at typical gives 4.4 mV, as the schematic did.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges every row of `signoff/witmin.toml`, which includes the locked limits `signoff/witmin.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is listed in `signoff/pending`.
@@ -49,6 +64,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | purpose | command |
 |---|---|
 | main job: the whole macro at typical, every bench, figures printed | `make typical` |
+| drawn core and its extraction, build/gds/core.gds and build/extract/core.spice | `make layout` |
 | tests: pytest, then `signoff run` on each configuration in signoff/ | `make test` |
 
 `.ci/run` installs what the project uses and runs `make test`. `make m2-vgs` repeats the body-effect measurement of M2 at slow, -20 C.
@@ -58,6 +74,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block: gm_in, rgc_cell, shunt, bias, pd_pre, level_up, and the upper levels core and witmin |
+| layout/ | the klayout.db script of the core, its extraction and its plot |
 | bench/ | ngspice decks, one a row, and the includes for supplies, reference, clock and the sequencer in d_cosim |
 | rtl/ | wake-up sequencer, its d_cosim wrapper and its self-checking testbench |
 | measure/ | Python measurements of the waveform files (settling, ripple, row scan, phase margin) |
