@@ -32,6 +32,8 @@ doc/img/core.png: $(BUILD)/gds/core.gds layout/plot_core.py
 # TESTS AND SIGN-OFF
 test: rtl layout
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m layout.rules $(BUILD)/gds/core.gds --cell core
+	signoff extract signoff/witmin.toml core
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	for config in $(CONFIGS); do signoff run -v $$config || exit 1; done

@@ -247,7 +247,7 @@ def channel():
     rows = {}
 
     # NMOS ROW
-    below = ['OUT', 'VIN', 'X', 'PDB', 'PRE', 'VBN']
+    below = ['OUT', 'VIN', 'X', 'PDB', 'VBN', 'PRE']                        # VBN between two quiet logic lines: coupled to X or YS it would feed IB back into X
     above = ['VDD', 'pk', 'YS', 'fd', 'mg', 'G', 'sw4', 'sw3', 's4', 's3', 'VSS']
     y_n = 0.4 + height(below, widths) + HEAD + 0.5
     rows['nmos_below'] = (y_n - HEAD - 0.5, -1, below, widths, ['PDB', 'PRE', 'VBN'])

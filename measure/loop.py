@@ -68,6 +68,13 @@ def phase_margin(freq, mag, phase_deg):
     last = index[-1]
     x_unity = x[last] - y[last] * (x[last + 1] - x[last]) / (y[last + 1] - y[last])
     phase = np.interp(x_unity, x, unwrapped_phase(phase_deg))
+
+    # A phase that has risen above 0 at crossover comes from a pole in the right half-plane of the
+    # opened loop (or from an inverted sign), where a Bode margin means nothing.
+    if phase > 0.0:
+        raise MeasureError(
+            f"phase at crossover is {phase:.1f} degrees, above 0: the opened loop has an unstable "
+            f"pole or the wrong sign, and the phase margin does not apply")
     return Margin(float(180.0 + phase), float(10.0 ** x_unity), len(index))
 
 

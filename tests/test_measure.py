@@ -362,6 +362,15 @@ def test_phase_margin_negative_after_wrap():
     assert margin.count == 1
 
 
+def test_phase_margin_refuses_right_half_plane_pole():
+    # 1/(1 - s/p) has the magnitude of a pole and a leading phase, as a loop opened where a
+    # minor loop is unstable gives.
+    s = 2j * math.pi * FREQ
+    value = 1000.0 / (1 - s / (2 * math.pi * 1e3)) / (1 + s / (2 * math.pi * 1e8))
+    with pytest.raises(MeasureError, match="unstable"):
+        phase_margin(FREQ, np.abs(value), np.degrees(np.angle(value)))
+
+
 def test_phase_margin_integrator():
     fu_ideal, f2 = 10e6, 40e6
     mag, phase = loop_gain(1.0, [f2], integrator=fu_ideal)

@@ -20,3 +20,11 @@ The post fails each run, so the row has no value at any corner and stands in `si
 ## Consequence
 
 After a winner change at the bottom of the range, OUT can stay at the old winner's new level, one runner-up spacing or more above the true minimum, for over 500 ns. The step bench does not show this, because its winner never loses, and neither does the wake bench, because precharge sets every G before the winner is chosen.
+
+## Attempts
+
+Each attempt is kept here with its run until the row is met. Figures are from the scratch runs of `bench/change.sp` with its post, on the schematic at typical, after the level-shift reference and compensation changes of `doc/notes/level-shift-window.md` and `doc/notes/loop-conditional.md`.
+
+1. A diode-connected NMOS (2u/1u) from G to X in each cell, so that a losing G is held one threshold above its own X, which sits near OUT, instead of at VDD. Every edge then settles: 296 ns and 306 ns at 0.8 V, 183 ns and 192 ns at 1.8 V, and wake-up stayed at 457 ns. The runner-up's G now waits only about 70 mV above its working level, but the new winner's X still has to climb from OUT to the winner's level, about 1.4 V at 0.8 V, and Cc of 1.5 pF across M2 lets it rise only at IB/Cc, about 13 mV/ns. That slew alone takes about 105 ns, and OUT undershoots by about 100 mV while the old winner's M2 turns back on. The diode is not in the cells yet, because it also changes the precharge and power-down states (G pulled up into X) and it does not meet the row on its own.
+
+The analysis points at the slew of X through Cc at the bottom of the range. The next attempts are a clamp that holds a losing X near the winner's level, and a slew boost of IB while a cell's X is far below the diode-OR level.
