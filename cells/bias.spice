@@ -7,9 +7,9 @@ xc1 VBN VBNC n1 VSS sg13_hv_nmos w=4u l=1u          $ cascode, equal to the one 
 xn1 n1 VBN VSS VSS sg13_hv_nmos w=4u l=2u           $ 10 uA diode through its cascode, VGS near 0.9 V
 
 * GATE LINE OF THE IB SOURCES
-xn2 n2 VBN VSS VSS sg13_hv_nmos w=4u l=2u           $ copy of the diode, 10 uA
-xc2 VBP VBNC n2 VSS sg13_hv_nmos w=4u l=1u
-xp1 VBP VBP VDD VDD sg13_hv_pmos w=12u l=1u         $ half of one IB source, so IB is 20 uA
+xn2 n2 VBN VSS VSS sg13_hv_nmos w=5u l=2u           $ 12.5 uA: IB of 25 uA slews X through Cc at 17 mV/ns
+xc2 VBP VBNC n2 VSS sg13_hv_nmos w=5u l=1u
+xp1 VBP VBP VDD VDD sg13_hv_pmos w=12u l=1u         $ half of one IB source, so IB is 25 uA
 
 * CASCODE GATE
 * VBNC takes its current from a long PMOS switched by PD and not from VBP. A copy of the

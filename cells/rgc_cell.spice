@@ -8,7 +8,7 @@ xs3 sw3 PDB VSS VSS sg13_hv_nmos w=4u l=0.45u       $ power-down switch, equal t
 xm2 X G OUT OUT sg13_hv_nmos w=8u l=1u             $ moderate inversion: gm2 low enough for 1.5 pF Cc; p-well tied to OUT for headroom
 
 * BIAS CURRENT AND COMPENSATION
-xib X VBP VDD VDD sg13_hv_pmos w=24u l=1u ng=2      $ IB of 20 uA, VSDsat near 0.2 V
+xib X VBP VDD VDD sg13_hv_pmos w=24u l=1u ng=2      $ IB of 25 uA, VSDsat near 0.25 V
 xrz X xz VSS rppd w=2u l=37u                        $ about 4.8 kOhm: the zero with Cc lifts the phase through the dip of the G resonance
 xcc xz OUT cap_cmim w=32u l=32u                     $ Cc about 1.5 pF, across M2 so a losing cell loads nothing
 xcg G VSS cap_cmim w=13u l=13u                      $ CG about 0.25 pF: damps the resonance of G with OUT, 20 dB of loop gain kept through the dip at fast

@@ -1,8 +1,8 @@
 * Shared shunt of the eight cells: RL sets the level shift from the diode-OR to the gate of M1.
 .subckt shunt YS OUT VBS VBNC PD VSS
 * SHUNT
-xm1 OUT Y VSS VSS sg13_hv_nmos w=100u l=0.5u ng=10  $ source on VSS: gm1 near 2 mS at 160 uA
-xrl YS Y VSS rppd w=2u l=85u                        $ about 11 kOhm, 0.52 V at 47 uA: X of the winner 0.31 V above OUT at fast and 8 uA, and low enough at 0.8 V that the G clamp stays off
+xm1 OUT Y VSS VSS sg13_hv_nmos w=50u l=0.5u ng=5    $ source on VSS; half of the first width, so the crossover set by gm1 and OUT sits further below the poles that the drawn core adds
+xrl YS Y VSS rppd w=2u l=75u                        $ about 9.7 kOhm, 0.46 V at 47 uA: X of the winner high enough for M2 at 1.8 V, fast, 8 uA, and low enough at 0.8 V that the G clamp stays off
 xcl YS Y cap_cmim w=20u l=20u                       $ 0.6 pF bypass of RL: the pole of RL with the gate of M1 sits well above crossover
 
 * SINK ON Y
