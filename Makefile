@@ -53,6 +53,7 @@ plots: typical
 # CROSSING CORNERS
 # One signoff sim a bench over every crossing corner, one ngspice at a time, so that make -j2
 # runs two. A missed row gives a non-zero exit, which is ignored here because misses are results.
+# The crossings run on the schematics: the drawn core's netlist takes about six times as long.
 CROSSINGS := corners/crossings.toml
 comma := ,
 space := $(subst x, ,x)
@@ -66,6 +67,6 @@ crossings: $(CROSSING_LOGS)
 
 $(BUILD)/crossings/%.log: FORCE | rtl
 	mkdir -p $(dir $@)
-	-signoff sim $(CROSSINGS) $* --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) -j 1 > $@ 2>&1
+	-signoff sim $(CROSSINGS) $* --schematic --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) -j 1 > $@ 2>&1
 
 FORCE:

@@ -3,10 +3,11 @@ Design review of the Witmin plan
 
 The plan went through a design review before design work, in which concrete cases
 were worked by hand from the kit's process specification. A second reading of the plan
-added two cases (R1, R2). This table keeps each failing case, its fix and the run that
-covers it. The fixes were measured on the schematic at the typical corner unless a
-corner is named. Crossings beyond the three sign-off corners, extraction and the model come
-later, and what is not met or not built yet is listed in ``signoff/pending``.
+added two cases (R1, R2), and a review of the finished schematic seven more (S1 to S7).
+These tables keep each failing case, its fix and the run that covers it. The fixes of D and
+R cases were measured on the schematic at the typical corner unless a corner is named. The
+model is not built yet, and what is not met or not built yet is listed in
+``signoff/pending``.
 
 Serious findings
 ----------------
@@ -32,7 +33,7 @@ Serious findings
      - Cc and CG are sized against the measured loop gain. The first cut (Cc 1 pF, no
        series resistor) measured 21 to 26 degrees. The cell now has M2 in moderate
        inversion, Cc of 1.5 pF with 3.4 kOhm in series, and a 40 uA sink, see
-       doc/notes/loop-phase-margin.md.
+       doc/notes/loop-phase-margin.md. Rz is now 4.8 kOhm and Cl 0.6 pF (S3).
      - ``loop`` at every corner. The comparison with the letter's Cc in the datasheet
        is not written yet.
    * - D3
@@ -96,8 +97,8 @@ Moderate findings
      - ``seqbench`` checks that pd falls within two clock cycles of en; ``wake``.
    * - D12
      - The X window fails at fast, 85 C, 3.0 V with too small a shift.
-     - RL carries a mirrored current, 0.6 V of shift.
-     - Crossing runs outside CI, not run yet.
+     - RL carries the current of the level-shift reference (S6), 0.46 V of shift at typical.
+     - ``accuracy`` and ``ro`` at ff, 85 C, 3.0 V in doc/crossings.md (S7).
 
 Second reading of the plan
 --------------------------
@@ -130,6 +131,90 @@ Second reading of the plan
      - ``pdcurrent`` starts from an active row at 1.8 V and then enters power-down.
        The project's row ``powerdown_paths`` holds it below 1 uA at every corner, and
        the planted fault ``follower_drain_on_vdd`` removes the switch.
+
+Review of the schematic
+-----------------------
+
+A review of the finished schematic, before the core was drawn, added seven cases (S1 to
+S7). Figures named as extracted come from ``signoff sim signoff/witmin.toml`` on the drawn
+core, the others from the schematic. The README gives each row at every corner with its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 29 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The mismatch bench held the lowest input at 1.8 V alone. At 0.8 V, with Ii near 1 uA,
+       the threshold terms of M3, M4 and the mirror dominate and were not run.
+     - Moderate
+     - None needed. The same 30 seeds at 1.8, 1.3 and 0.8 V give sigmas of 5.4, 4.1 and
+       2.7 mV at typical.
+     - ``mismatch`` prints one figure a level. The locked row keeps 1.8 V, and the own rows
+       ``mismatch_mid`` and ``mismatch_low`` hold the other two at 8 mV.
+   * - S2
+     - The loop bench breaks the loop at YS only. The winner's local loop (OUT, M3, G, M2) does
+       not pass through YS, and a Bode reading at YS needs it stable.
+     - Serious
+     - A second bench, ``loopg``, opens the loop at the winner's G between the drains of M3
+       and M5 and the gate side of M2 (port GS of rgc_cell), with YS closed. It has one
+       crossover and no conditional region, with at least 58 degrees of margin.
+     - Own rows ``local_loop`` and ``local_loop_ibias`` (50 degrees) at 0.8, 1.3 and 1.8 V,
+       every corner. The bench rebuilds the core from its channels, so it runs on the
+       schematic cells.
+   * - S3
+     - The phase at YS lies below -180 degrees from about 2 MHz to 9 to 13 MHz, where |T|
+       came back up with only 18.1 dB at fast. A winner change while awake was not run.
+     - Serious
+     - The region comes from the resonance of G with OUT (doc/notes/loop-conditional.md).
+       Removing it slowed G too much, so |T| through it is held instead: Cl of 0.6 pF, Rz of
+       4.8 kOhm, CG of 0.25 pF. A bench steps the winner 100 mV up and back at 0.8 and 1.8 V.
+     - Own row ``loop_conditional`` (20 dB, every corner). Own row ``winner_change`` is not
+       met: at 0.8 V the runner-up does not take over within the 590 ns window, because its
+       G waits near VDD and the new winner's X must then slew through Cc
+       (doc/notes/winner-change.md, one recorded attempt). It stands in signoff/pending.
+   * - S4
+     - Wake-up at 450 ns and 51.8 degrees at fast left little for the parasitics of the drawn
+       core. Design targets before drawing: at most 425 ns of wake-up and 135 ns of step
+       settling, at least 55 degrees at every corner.
+     - Moderate
+     - G clamp of 2u/1u, IB of 25 uA, M1 of 50u, RL of 75 um (doc/notes/wake-margin.md,
+       doc/notes/drawn-core-margins.md). Step settling and phase margin meet the targets on
+       the extracted core. Wake-up does not reach 425 ns at slow: it meets the row of
+       500 ns with the margin given in the README.
+     - ``wake``, ``step`` and ``loop`` at every corner, extracted.
+   * - S5
+     - With VDD up and VDDD at 0 V both pull-downs of each level shifter are off: PD and PRE
+       both end high and the macro draws 124 to 365 uA.
+     - Serious
+     - A VDD-domain detector (vddd_sense) sets the PD shifter and clears the PRE shifter while
+       VDDD is absent (doc/notes/logic-supply-absent.md). 0.3 to 5.7 nA from VDD.
+     - ``novddd`` at every corner, own rows ``vddd_absent_current`` (1 uA),
+       ``vddd_absent_pd`` and ``vddd_absent_pre``.
+   * - S6
+     - With IBIAS at 8 instead of 10 uA the accuracy bench gave -47.8 mV at fast: the shift
+       across RL followed IBIAS and the winner's X left its window.
+     - Serious
+     - The sink under RL takes its gate from a beta multiplier set by a resistor, not by
+       IBIAS (doc/notes/level-shift-window.md). The README states IBIAS from 8 to 12 uA.
+     - Own rows ``accuracy_ibias``, ``phase_margin_ibias`` and ``local_loop_ibias``, IBIAS at
+       8 and 12 uA, every corner.
+   * - S7
+     - Crossings of the corners (slow with fast passives, fast and hot at 3.0 V, fast and hot
+       with slow passives, sf and fs at the ends) had not been run.
+     - Moderate
+     - ``make crossings`` runs the shortest bench of each block at seven crossing corners
+       through ``signoff sim`` with ``corners/crossings.toml``, outside CI. Each figure and
+       miss is in doc/crossings.md.
+     - doc/crossings.md, with the run named there.
+
+The drawn core added two cases of its own. A bias line beside YS turned the loop opened at
+YS unstable (doc/notes/bias-line-coupling.md), and extraction cost wake-up and phase margin
+at slow (doc/notes/drawn-core-margins.md). Both are mended in the layout and the cells.
 
 Found sound
 -----------

@@ -4,3 +4,5 @@
 - The step bench's source for channel 3 ended with a ramp from 1.8 V to 1.4 V over 600 ns instead of a step, which read as a settling time of 584 ns. The PWL now holds 1.8 V up to the edge.
 - The power-down bench took the first rise of PD, which is the reset at 1.5 ns, as the start of power-down. The measure now searches from the fall of enable.
 - ngspice control blocks cannot read deck parameters such as `{vdd}`. The power bench measures the supply voltages from the transient instead.
+- On the drawn core the step bench gave 401 ns for the falling edge at 0.8 V at typical and slow. The other seven inputs moved to the upper range at 2.0 us, inside the 590 ns window of the edge at 1.6 us, and their 0.6 V edges coupled 9 mV into OUT through the drawn core. The schematic has no such coupling, so the fault did not show before. The other inputs now move at 2.2 us with channel 3's change of range, after the window.
+- The loop post printed a phase margin of 418 degrees on the first extraction, because the phase rose above 0 at crossover (see `bias-line-coupling.md`). It now refuses such a loop.

@@ -18,13 +18,14 @@ Between fast at 8 uA and slow at 12 uA, X moved by 1.0 V, while the window is ab
 
 ## Fix
 
-The sink under RL now takes its gate line VBS from a beta multiplier in the bias block (xr1 and xr2 of 4u/2u and 16u/2u, 14 kOhm of rppd). Its current is set by the resistor and the mobility, not by IBIAS: 9.6 uA at slow, 12 uA at typical and 15 uA at fast, four times that in the sink. The shift is then the product of a resistor ratio and a term that rises when hot and with low resistors, which is where the follower and M1 need the most. A 1 uA start-up current from VBP removes the zero-current state, and in precharge VBN drives VBS through a switch in pd_pre, because the 1 uA alone needed about 300 ns to charge the gate line. RL went from 120 to 85 um. At 100 um the window was wider still, but at fast with the lowest input at 0.8 V, X - G reached 0.74 V, the G clamp conducted and Ro at 100 kHz rose to 17 Ohm; at 85 um it is 0.65 Ohm.
+The sink under RL now takes its gate line VBS from a beta multiplier in the bias block (xr1 and xr2 of 4u/2u and 16u/2u, 14 kOhm of rppd). Its current is set by the resistor and the mobility, not by IBIAS: 9.6 uA at slow, 12 uA at typical and 15 uA at fast, four times that in the sink. The shift is then the product of a resistor ratio and a term that rises when hot and with low resistors, which is where the follower and M1 need the most. A 1 uA start-up current from VBP removes the zero-current state, and in precharge VBN drives VBS through a switch in pd_pre, because the 1 uA alone needed about 300 ns to charge the gate line. RL went from 120 to 100 um with the reference, then to 85 um and finally to 75 um. At 100 um the window was wider still, but at fast with the lowest input at 0.8 V, X - G reached 0.74 V, the G clamp conducted and Ro at 100 kHz rose to 17 Ohm.
 
-With the same decks after the change:
+With the same op decks on the final schematic (RL of 75 um, IB of 25 uA and M1 of 50u, see `drawn-core-margins.md`):
 
-| case | X - OUT at 1.8 V | VDD - X at 0.8 V | accuracy |
+| case | X - OUT | VDD - X | error |
 |---|---|---|---|
-| fast, 8 uA | 0.44 V | 1.29 V | 7.99 mV |
-| slow, 12 uA | 0.88 V | 0.49 V | 10.06 mV |
+| fast, 8 uA, lowest input 1.8 V | 0.35 V | 1.45 V | 2.2 mV |
+| slow, 12 uA, lowest input 0.8 V | 1.67 V | 0.53 V | 1.9 mV |
+| slow, 12 uA, lowest input 1.8 V | 0.66 V | 0.56 V | -11.3 mV |
 
 An ideal IBIAS-independent current (a behavioural source, scratch runs only) gave nearly the same window, so the temperature term of the reference is a bonus rather than the fix. The own rows `accuracy_ibias`, `phase_margin_ibias` and `local_loop_ibias` run the accuracy and both loop benches with IBIAS at 8 and 12 uA at every corner.
