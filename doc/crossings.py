@@ -80,7 +80,9 @@ def main(config_path, benches):
     config_name = config.get("name", Path(config_path).stem)
     corners = config["corner"]
     names = [corner["name"] for corner in corners]
-    judged = [row for row in rows(config_path) if row["figure"].split(".")[0] in benches]
+    # A row with `at` holds its bench at other parameter values, which a --corner run leaves out.
+    judged = [row for row in rows(config_path) if row["figure"].split(".")[0] in benches and "at" not in row]
+    skipped = [row["name"] for row in rows(config_path) if row["figure"].split(".")[0] in benches and "at" in row]
 
     results, misses = [], []
     for bench in benches:
@@ -99,7 +101,7 @@ def main(config_path, benches):
                     misses.append(f"{row['name']} at {corner}: {value:.4g}, {limit(row)}")
             results.append([row["name"], f"`{row['figure']}`", limit(row), *cells])
 
-    command = f"signoff sim {config_path} BENCH --corner {','.join(names)} -j 1"
+    command = f"signoff sim {config_path} BENCH --schematic --corner {','.join(names)} -j 1"
     out = [
         "# Crossing corners",
         "",
@@ -123,7 +125,8 @@ def main(config_path, benches):
         "",
         "## Results",
         "",
-        "Figures are from the schematic netlists. A missed figure is in bold.",
+        "Figures are from the schematic netlists. A missed figure is in bold. "
+        + (f"The rows {', '.join(skipped)} run their benches at other parameter values and are not run here." if skipped else ""),
         "",
         "| row | figure | limit | " + " | ".join(names) + " |",
         "|---" * (3 + len(names)) + "|",

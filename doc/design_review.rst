@@ -183,9 +183,9 @@ core, the others from the schematic. The README gives each row at every corner w
        settling, at least 55 degrees at every corner.
      - Moderate
      - G clamp of 2u/1u, IB of 25 uA, M1 of 50u, RL of 75 um (doc/notes/wake-margin.md,
-       doc/notes/drawn-core-margins.md). Step settling and phase margin meet the targets on
-       the extracted core. Wake-up does not reach 425 ns at slow: it meets the row of
-       500 ns with the margin given in the README.
+       doc/notes/drawn-core-margins.md). The schematic meets the three targets, worst at
+       slow: 424 ns, 114 ns and 62.9 degrees. The extracted core gives 480 ns, 121 ns and
+       55.1 degrees there, so wake-up keeps 20 ns of the row's 500 ns.
      - ``wake``, ``step`` and ``loop`` at every corner, extracted.
    * - S5
      - With VDD up and VDDD at 0 V both pull-downs of each level shifter are off: PD and PRE

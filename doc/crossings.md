@@ -18,29 +18,34 @@ The three corners of the specification move process, supply, temperature and pas
 
 ## Results
 
-Figures are from the schematic netlists. A missed figure is in bold.
+Figures are from the schematic netlists. A missed figure is in bold. The rows accuracy_ibias, phase_margin_ibias, local_loop_ibias run their benches at other parameter values and are not run here.
 
 | row | figure | limit | ss_cold_bcs | ff_hot_3v0 | ff_hot_wcs | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| accuracy | `accuracy.err_abs_max_mv` | at most 30 mV | 9.77 | 5.791 | 7.848 | 8.159 | 6.902 | 7.977 | 6.851 |
-| phase_margin | `loop.pm_deg` | at least 50 deg | 53.67 | 52.4 | 57.92 | 56.86 | 54.95 | 56.75 | 55.08 |
-| step_settling | `step.settle_ns` | at most 150 ns | 94.79 | 104.5 | 114.5 | 95.65 | 119.9 | 94.06 | 118 |
-| wake_up | `wake.settle_ns` | at most 500 ns | 418 | 410.4 | 471.8 | 435.5 | 459.9 | 435 | 450.6 |
-| wake_low_input | `wake.settle_2_ns` | at most 500 ns | 417.5 | 410 | 471.8 | 434.9 | 459.9 | 434.7 | 450.6 |
-| powerdown_current | `pdcurrent.idd_na` | at most 50 nA (stretch) | 9.729 | 17.3 | 18.42 | 9.735 | 15.59 | 9.693 | 14.73 |
-| powerdown_paths | `pdcurrent.idd_na` | at most 1000 nA | 9.729 | 17.3 | 18.42 | 9.735 | 15.59 | 9.693 | 14.73 |
+| accuracy | `accuracy.err_abs_max_mv` | at most 30 mV | 10.8 | 6.513 | 7.629 | 8.963 | 6.924 | 8.632 | 6.729 |
+| phase_margin | `loop.pm_deg` | at least 50 deg | 64.35 | 66.41 | 65.56 | 63.63 | 66.34 | 62.97 | 66.1 |
+| loop_conditional | `loop.cond_gain_min_db` | at least 20 dB | 29.45 | 25.79 | 31.48 | 32.73 | 28.59 | 32.67 | 28.73 |
+| local_loop | `loopg.pm_deg` | at least 50 deg | 68.81 | 64.06 | 69.24 | 70.83 | 67.7 | 71.06 | 67.85 |
+| step_settling | `step.settle_ns` | at most 150 ns | 85.22 | 92.14 | 127.5 | 98.67 | 112.1 | 101.6 | 111 |
+| wake_up | `wake.settle_ns` | at most 500 ns | 378.1 | 391.2 | 428.2 | 398.2 | 408.9 | 388.6 | 399.3 |
+| wake_low_input | `wake.settle_2_ns` | at most 500 ns | 377.8 | 389.6 | 417.6 | 397.9 | 408.9 | 388.4 | 399.3 |
+| powerdown_current | `pdcurrent.idd_na` | at most 50 nA (stretch) | 9.87 | 17.64 | 18.91 | 9.877 | 15.88 | 9.834 | 14.96 |
+| powerdown_paths | `pdcurrent.idd_na` | at most 1000 nA | 9.87 | 17.64 | 18.91 | 9.877 | 15.88 | 9.834 | 14.96 |
 | winner_change | `change.settle_ns` | at most 150 ns | no value, missed | no value, missed | no value, missed | no value, missed | no value, missed | no value, missed | no value, missed |
+| vddd_absent_current | `novddd.idd_na` | at most 1000 nA | 0.4453 | 4.36 | 5.856 | 0.4582 | 2.584 | 0.4575 | 1.693 |
+| vddd_absent_pd | `novddd.pd_drop_v` | at least -0.1 V and at most 0.1 V | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| vddd_absent_pre | `novddd.pre_v` | at least -0.1 V and at most 0.1 V | 3.926e-12 | 7.217e-08 | 8.948e-08 | 2.932e-10 | 4.797e-08 | 1.62e-11 | 1.048e-08 |
 
 ## Misses
 
-- winner_change at ss_cold_bcs: no value (the post of bench change exited with 1: measure.post: edge 1: OUT still moves 213.678 mV in the 100 ns before 1591.043 ns, so it does not reach its final value; edge 2 settles in 468.6 ns; edge 3 settles in 144.1 ns; edge 4 settles in 145.7 ns)
-- winner_change at ff_hot_3v0: no value (the post of bench change exited with 1: measure.post: edge 1: OUT still moves 139.632 mV in the 100 ns before 1591.043 ns, so it does not reach its final value; edge 2 settles in 432.3 ns; edge 3 settles in 147.5 ns; edge 4 settles in 122.6 ns)
-- winner_change at ff_hot_wcs: no value (the post of bench change exited with 1: measure.post: edge 1: OUT moves 99.620 mV, expected 50.000 mV; edge 2: OUT moves -99.882 mV, expected -50.000 mV; edge 3 settles in 331.2 ns; edge 4 settles in 334.5 ns)
-- winner_change at sf_cold: no value (the post of bench change exited with 1: measure.post: edge 1: OUT still moves 224.466 mV in the 100 ns before 1591.042 ns, so it does not reach its final value; edge 2: OUT moves 124.204 mV, expected -50.000 mV; edge 3 settles in 145.4 ns; edge 4 settles in 169.2 ns)
-- winner_change at sf_hot: no value (the post of bench change exited with 1: measure.post: edge 1: OUT moves 99.735 mV, expected 50.000 mV; edge 2: OUT moves -99.961 mV, expected -50.000 mV; edge 3 settles in 314.5 ns; edge 4 settles in 320.4 ns)
-- winner_change at fs_cold: no value (the post of bench change exited with 1: measure.post: edge 1: OUT still moves 221.087 mV in the 100 ns before 1591.042 ns, so it does not reach its final value; edge 2: OUT moves -10.556 mV, expected -50.000 mV; edge 3 settles in 139.7 ns; edge 4 settles in 141.8 ns)
-- winner_change at fs_hot: no value (the post of bench change exited with 1: measure.post: edge 1: OUT still moves 4.893 mV in the 100 ns before 1591.042 ns, so it does not reach its final value; edge 2: OUT moves -99.642 mV, expected -50.000 mV; edge 3 settles in 281.8 ns; edge 4 settles in 285.1 ns)
+- winner_change at ss_cold_bcs: no value (the post of bench change exited with 1: measure.post: edge 1: OUT still moves 185.950 mV in the 100 ns before 1591.043 ns, so it does not reach its final value; edge 2 settles in 391.2 ns; edge 3 settles in 126.8 ns; edge 4 settles in 119.8 ns)
+- winner_change at ff_hot_3v0: no value (the post of bench change exited with 1: measure.post: edge 1: OUT still moves 138.956 mV in the 100 ns before 1591.043 ns, so it does not reach its final value; edge 2 settles in 383.2 ns; edge 3 settles in 145.1 ns; edge 4 settles in 127.6 ns)
+- winner_change at ff_hot_wcs: no value (the post of bench change exited with 1: measure.post: edge 1: OUT moves 99.983 mV, expected 50.000 mV; edge 2: OUT moves -99.988 mV, expected -50.000 mV; edge 3 settles in 361.5 ns; edge 4 settles in 360.0 ns)
+- winner_change at sf_cold: no value (the post of bench change exited with 1: measure.post: edge 1: OUT still moves 95.445 mV in the 100 ns before 1591.042 ns, so it does not reach its final value; edge 2: OUT moves -77.646 mV, expected -50.000 mV; edge 3 settles in 141.0 ns; edge 4 settles in 137.7 ns)
+- winner_change at sf_hot: no value (the post of bench change exited with 1: measure.post: edge 1: OUT moves 99.846 mV, expected 50.000 mV; edge 2: OUT moves -99.860 mV, expected -50.000 mV; edge 3 settles in 315.2 ns; edge 4 settles in 317.6 ns)
+- winner_change at fs_cold: no value (the post of bench change exited with 1: measure.post: edge 1: OUT still moves 158.692 mV in the 100 ns before 1591.042 ns, so it does not reach its final value; edge 2: OUT moves 58.876 mV, expected -50.000 mV; edge 3 settles in 134.4 ns; edge 4 settles in 134.0 ns)
+- winner_change at fs_hot: no value (the post of bench change exited with 1: measure.post: edge 1: OUT moves 99.824 mV, expected 50.000 mV; edge 2: OUT moves -99.940 mV, expected -50.000 mV; edge 3 settles in 310.0 ns; edge 4 settles in 312.1 ns)
 
 ## Run
 
-`make crossings` at commit 516ce59 ran `signoff sim corners/crossings.toml BENCH --corner ss_cold_bcs,ff_hot_3v0,ff_hot_wcs,sf_cold,sf_hot,fs_cold,fs_hot -j 1` for each of the benches accuracy, loop, step, wake, pdcurrent, change, and this script read `spec/values.csv` of each run.
+`make crossings` at commit f44e17c with uncommitted changes ran `signoff sim corners/crossings.toml BENCH --schematic --corner ss_cold_bcs,ff_hot_3v0,ff_hot_wcs,sf_cold,sf_hot,fs_cold,fs_hot -j 1` for each of the benches accuracy, loop, loopg, step, wake, pdcurrent, change, novddd, and this script read `spec/values.csv` of each run.

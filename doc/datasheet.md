@@ -1,6 +1,6 @@
 # Witmin datasheet
 
-Witmin drives the lowest of eight inputs onto a 2 pF sampling capacitor. It is built on sg13_hv devices of IHP SG13G2 and runs from 3.0 to 3.6 V over -20 to 85 C. The table of results, with the run behind each figure, is in the README. Figures here come from the schematic at commit 92c07c4, and those on power-down and the logic supply from the commit that adds vddd_sense.
+Witmin drives the lowest of eight inputs onto a 2 pF sampling capacitor. It is built on sg13_hv devices of IHP SG13G2 and runs from 3.0 to 3.6 V over -20 to 85 C. The table of results, with the run behind each figure, is in the README, extracted and schematic. Figures here come from the schematic at commit 92c07c4, before the core was drawn and before the changes of the schematic review (doc/design_review.rst, S1 to S7), and those on power-down and the logic supply from the commit that adds vddd_sense. They are not current where the README differs.
 
 ## Pins
 
@@ -8,7 +8,7 @@ Witmin drives the lowest of eight inputs onto a 2 pF sampling capacitor. It is b
 |---|---|---|---|
 | VIN0..VIN7 | in | 0.8 to 1.8 V | column outputs |
 | OUT | out | 0.8 to 1.8 V | lowest input, into the 2 pF ADC sampling capacitor |
-| IBIAS | in | 10 uA | reference current sunk by the macro, opened in power-down |
+| IBIAS | in | 10 uA, 8 to 12 uA | reference current sunk by the macro, opened in power-down |
 | PD_LV, PRE_LV | in | 1.2 V logic | power-down and precharge from the wake-up sequencer |
 | VDD | supply | 3.0 to 3.6 V | |
 | VDDD | supply | 1.08 to 1.32 V | input side of the two level shifters and gate of the supply sense, may be absent while VDD is up |

@@ -22,4 +22,6 @@ The two ways that remove the region both slow G. CG of 30 um took step settling 
 
 ## Local loop
 
-At G the loop has a single crossover near 6 to 11 MHz and no conditional region. Its phase margin (own rows `local_loop` and `local_loop_ibias`) is the lowest at fast, 8 uA of IBIAS, and stays above 60 degrees at every corner.
+At G the loop has a single crossover near 6 to 11 MHz and no conditional region. Its phase margin (own rows `local_loop` and `local_loop_ibias`) is the lowest at fast with IBIAS at 8 uA, 61.7 degrees.
+
+With the final sizes (IB of 25 uA, M1 of 50u, RL of 75 um) the lowest |T| through the region is 26.2 dB at fast on the extracted core, and the phase margin at YS 55.1 degrees at slow (52.3 degrees with IBIAS at 12 uA).
