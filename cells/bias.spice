@@ -26,7 +26,7 @@ xr2 rg VBS rs VSS sg13_hv_nmos w=16u l=2u ng=4       $ four times xr1
 xrr rs VSS VSS rppd w=2u l=110u                       $ about 14 kOhm: 12 uA at typical, 9.6 uA at slow, 15 uA at fast
 xrp1 VBS rg VDD VDD sg13_hv_pmos w=8u l=2u ng=2
 xrp2 rg rg VDD VDD sg13_hv_pmos w=8u l=2u ng=2
-xrsu VBS VBP VDD VDD sg13_hv_pmos w=1.2u l=1u        $ 1 uA from the IBIAS mirror: no zero-current state
+xrsu VBS VBP VDD VDD sg13_hv_pmos w=1.2u l=1u        $ 1.25 uA from the IBIAS mirror: no zero-current state
 xrpu rg PDB VDD VDD sg13_hv_pmos w=2u l=0.4u         $ reference off in power-down, with VBS clamped in pd_pre
 
 * ESTIMATED WIRE LOADS

@@ -14,14 +14,14 @@ xcc xz OUT cap_cmim w=32u l=32u                     $ Cc about 1.5 pF, across M2
 xcg G VSS cap_cmim w=13u l=13u                      $ CG about 0.25 pF: damps the resonance of G with OUT, 20 dB of loop gain kept through the dip at fast
 
 * FOLLOWER INTO THE DIODE-OR
-xmf fd X YS VSS sg13_hv_nmos w=10u l=0.5u ng=2      $ 40 uA from the sink on Y
+xmf fd X YS VSS sg13_hv_nmos w=10u l=0.5u ng=2      $ 47 uA at typical from the sink on Y
 xsf fd PD VDD VDD sg13_hv_pmos w=10u l=0.4u ng=2    $ opens the follower drain in power-down
 
 * G CLAMP
 * At precharge release M3 sinks tens of uA from G while OUT is still high, and G would fall
 * to VSS and wait for Ii. With M2 cut off X rises, so a follower from X holds G near X - 1.4 V.
 * In operation X - G stays below 0.8 V and the clamp is off.
-xgc VDD X G VSS sg13_hv_nmos w=2u l=1u             $ about 1 mV of error from its leakage at 0.8 V, fast; a weaker one lets G fall further
+xgc VDD X G VSS sg13_hv_nmos w=2u l=1u             $ a weaker one lets G fall further; its leakage at 0.8 V, fast, sets how long RL may be
 
 * G PULL-UP IN POWER-DOWN AND PRECHARGE
 xpd G PDB VDD VDD sg13_hv_pmos w=2u l=0.4u
