@@ -1,5 +1,6 @@
 BUILD := build
 PYTHON ?= python3
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := scan accuracy ro roconv loop loopg step change wake power pdcurrent novddd m2_vgs seqbench
 
@@ -21,13 +22,13 @@ seqbench:
 layout: $(BUILD)/gds/core.gds $(BUILD)/extract/core.spice
 
 $(BUILD)/gds/core.gds: layout/core.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+	$(KLAYOUT) layout/core.py
 
 $(BUILD)/extract/core.spice: $(BUILD)/gds/core.gds layout/extract_core.py
 	$(PYTHON) layout/extract_core.py $< $@
 
 doc/img/core.png: $(BUILD)/gds/core.gds layout/plot_core.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_core.py
+	$(KLAYOUT) layout/plot_core.py
 
 # TESTS AND SIGN-OFF
 test: rtl layout

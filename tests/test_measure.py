@@ -529,15 +529,20 @@ def test_post_accuracy(tmp_path):
     failed(post(tmp_path, "accuracy", "--at", "2e-7,,3e-7"), "'' is not a number")
 
 
+def staircase(t, edges, levels, rise):
+    """An input that ramps from one level to the next over rise at each edge."""
+    points, values = [0.0], [levels[0]]
+    for edge, before, after in zip(edges, levels, levels[1:]):
+        points += [edge, edge + rise]
+        values += [before, after]
+    return np.interp(t, points, values)
+
+
 def step_case(folder, taus):
     t = np.arange(0, 1700 * NS, 0.1 * NS)
     edges = [200 * NS, 700 * NS, 1200 * NS]
     levels = [0.5, 0.7, 0.5, 0.7]
-    points, values = [0.0], [levels[0]]
-    for edge, before, after in zip(edges, levels, levels[1:]):
-        points += [edge, edge + 1 * NS]
-        values += [before, after]
-    win = np.interp(t, points, values)
+    win = staircase(t, edges, levels, 1 * NS)
     out = np.full_like(t, levels[0])
     for edge, before, after, tau in zip(edges, levels, levels[1:], taus):
         out = np.where(t < edge + 0.5 * NS, out, exponential(t, edge + 0.5 * NS, before, after, tau))
@@ -572,12 +577,7 @@ CHANGE_OPTIONS = ("--edges", "200e-9,800e-9,1400e-9", "--settle-window", "590e-9
 def change_case(folder, responses, edges=CHANGE_EDGES):
     # The winner at 0.8 V steps to 0.9 V and back, and OUT follows the runner-up at 0.85 V.
     t = np.arange(0, 2000 * NS, 0.1 * NS)
-    levels = [0.8, 0.9, 0.8, 0.9]
-    points, values = [0.0], [levels[0]]
-    for edge, before, after in zip(edges, levels, levels[1:]):
-        points += [edge, edge + 2 * NS]
-        values += [before, after]
-    moving = np.interp(t, points, values)
+    moving = staircase(t, edges, [0.8, 0.9, 0.8, 0.9], 2 * NS)
 
     out = np.full_like(t, 0.803)
     for edge, response in zip(CHANGE_EDGES, responses):
