@@ -1,4 +1,4 @@
-Witmin winner flags: follower currents against the flag threshold with one winner and with all eight inputs tied, at 0.8, 1.3 and 1.8 V
+Witmin winner flags: FLAG levels and follower currents against the flag threshold with one winner and with all eight inputs tied, at 0.8, 1.3 and 1.8 V
 .include $ROOT/cells/core.spice
 .include $ROOT/cells/witmin.spice
 .include $ROOT/bench/include/fixture.sp
@@ -20,7 +20,8 @@ vsrc7 src7 0 1.3
 * The flag devices are schematic on every run, so their currents are read by name. The
 * threshold is four reference currents, read from the winner's flag, where the reference
 * is in saturation. The copies and the two branches of flag_bias carry all that the flags
-* add to the supply current.
+* add to the supply current. A FLAG counts as high from 70 % of VDDD and as low up to 30 %,
+* and a level in between is wrong either way.
 let levels = vector(3)
 let levels[0] = 0.8
 let levels[1] = 1.3
@@ -32,21 +33,36 @@ let tied = vector(3)
 let threshold = vector(3)
 let sink = vector(3)
 let added = vector(3)
+let flag_errors = 0
 let n = 0
-while n < 3
+while n lt 3
   let level = levels[n]
 
   * ONE WINNER
   let j = 0
-  while j < 8
+  while j lt 8
     let value = level + offsets[(j - 3 + 8) % 8]
     alter vsrc$&j dc = $&value
     let j = j + 1
   end
   op
-  if abs(v(xdut.pd)) > 0.1
+  if abs(v(xdut.pd)) gt 0.1
     echo "flags: the macro is not awake at the operating point"
     quit 1
+  end
+  let supply = v(vddd)
+  if supply lt 0.5
+    echo "flags: VDDD is $&supply V at the operating point"
+    quit 1
+  end
+  if v(flag3) lt 0.7*supply
+    let flag_errors = flag_errors + 1
+  end
+  foreach k 0 1 2 4 5 6 7
+    let flag_level = v(flag{$k})
+    if flag_level gt 0.3*supply
+      let flag_errors = flag_errors + 1
+    end
   end
   let winner[n] = @n.xdut.xflag3.xd.nsg13_hv_pmos[ids]
   let threshold[n] = 4*@n.xdut.xflag3.xref.nsg13_hv_nmos[ids]
@@ -58,7 +74,7 @@ while n < 3
   end
   foreach k 0 1 2 4 5 6 7
     let current = @n.xdut.xflag{$k}.xd.nsg13_hv_pmos[ids]
-    if current > largest
+    if current gt largest
       let largest = current
     end
   end
@@ -67,19 +83,24 @@ while n < 3
 
   * ALL EIGHT TIED
   let j = 0
-  while j < 8
+  while j lt 8
     alter vsrc$&j dc = $&level
     let j = j + 1
   end
   op
-  if abs(v(xdut.pd)) > 0.1
+  if abs(v(xdut.pd)) gt 0.1
     echo "flags: the macro is not awake at the operating point"
     quit 1
   end
+  let supply = v(vddd)
   let smallest = 1
   foreach k 0 1 2 3 4 5 6 7
+    let flag_level = v(flag{$k})
+    if flag_level lt 0.7*supply
+      let flag_errors = flag_errors + 1
+    end
     let current = @n.xdut.xflag{$k}.xd.nsg13_hv_pmos[ids]
-    if current < smallest
+    if current lt smallest
       let smallest = current
     end
   end
@@ -141,5 +162,6 @@ let threshold_share_3 = threshold_share[2]
 echo "threshold_share_3 = $&threshold_share_3"
 echo "loser_margin = $&loser_margin"
 echo "tied_margin = $&tied_margin"
+echo "flag_errors = $&flag_errors"
 .endc
 .end

@@ -1,4 +1,4 @@
-Witmin row scan: the sequencer wakes the macro for eight rows with power-down between them, each channel the lowest once
+Witmin row scan: the sequencer wakes the macro for eight rows with power-down between them, each channel the lowest once, and the logic reads its winner address
 .include $ROOT/cells/core.spice
 .include $ROOT/cells/witmin.spice
 .include $ROOT/bench/include/fixture.sp
@@ -43,8 +43,8 @@ vsrc7 src7 0 pwl(0 1.15 875n 1.15 877n 2.15 1725n 2.15 1727n 1.45 2575n 1.45 257
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ready) v(out) v(vin0) v(vin1) v(vin2) v(vin3) v(vin4) v(vin5) v(vin6) v(vin7)
+save v(ready) v(out) v(vin0) v(vin1) v(vin2) v(vin3) v(vin4) v(vin5) v(vin6) v(vin7) v(en) v(valid) v(multi) v(win0) v(win1) v(win2) v(flag0) v(flag1) v(flag2) v(flag3) v(flag4) v(flag5) v(flag6) v(flag7)
 tran 0.5n 6850n 0 1n
-wrdata scan.data v(ready) v(out) v(vin0) v(vin1) v(vin2) v(vin3) v(vin4) v(vin5) v(vin6) v(vin7)
+wrdata scan.data v(ready) v(out) v(vin0) v(vin1) v(vin2) v(vin3) v(vin4) v(vin5) v(vin6) v(vin7) v(en) v(valid) v(multi) v(win0) v(win1) v(win2) v(flag0) v(flag1) v(flag2) v(flag3) v(flag4) v(flag5) v(flag6) v(flag7)
 .endc
 .end

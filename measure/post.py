@@ -209,14 +209,26 @@ def _row_errors(data, expected_rows):
     return errors, ripples
 
 
+def scan_file(folder, options):
+    names = ("time", "v(ready)", "v(out)", *INPUTS)
+    if options.address:
+        names += ("v(en)", *ADDRESS, *FLAGS)
+    return load(folder / "scan.data", names)
+
+
 def scan(data, options):
     errors, ripples = _row_errors(data, options.rows)
-    return [
+    figures = [
         ("err_abs_max_mv", 1e3 * max(abs(error) for error in errors)),
         ("err_worst_mv", 1e3 * worst(errors)),
         ("ripple_mv", 1e3 * max(ripples)),
         ("rows", len(errors)),
     ]
+    if options.address:
+        if options.rows is None:
+            raise MeasureError("--address needs --rows")
+        figures += [(f"address_{name}", value) for name, value in _address_figures(data, options.rows, [])]
+    return figures
 
 
 def recovery(data, options):
@@ -528,13 +540,13 @@ def _first_wrong_read(data, reads, supply, winner):
     return None
 
 
-def address(data, options):
+def _address_figures(data, expected_rows, flat_rows):
     t, out = data["time"], data["v(out)"]
     supply = float(np.max(data["v(en)"]))
     rows = windows(t, data["v(en)"], LOGIC_THRESHOLD)
-    if len(rows) != options.rows:
-        raise MeasureError(f"found {len(rows)} en intervals, expected {options.rows}")
-    missing = [row for row in options.flat if row > len(rows)]
+    if len(rows) != expected_rows:
+        raise MeasureError(f"found {len(rows)} en intervals, expected {expected_rows}")
+    missing = [row for row in flat_rows if row > len(rows)]
     if missing:
         raise MeasureError(f"flat row(s) {', '.join(map(str, missing))} beyond the {len(rows)} rows found")
     valid = windows(t, data["v(valid)"], LOGIC_THRESHOLD)
@@ -544,7 +556,7 @@ def address(data, options):
         at = fall - SAMPLE_LEAD
         levels = [sample(t, data[name], at) for name in INPUTS]
         tied = [k for k, level in enumerate(levels) if level - min(levels) <= TIE_SPREAD]
-        flat = number in options.flat
+        flat = number in flat_rows
         if flat != (len(tied) == len(INPUTS)):
             raise MeasureError(f"row {number}: {len(tied)} inputs tied at the lowest, which does not fit "
                                f"its {'flat' if flat else 'scan'} row")
@@ -580,9 +592,14 @@ def address(data, options):
     return figures + _numbered("time", times, "ns") + _numbered("out_settle", settles, "ns")
 
 
+def address(data, options):
+    return _address_figures(data, options.rows, options.flat)
+
+
 BENCHES = {
-    "scan": (single("scan.data", ("time", "v(ready)", "v(out)", *INPUTS)), scan, [
-        ("--rows", dict(type=row_count, help="expected number of ready intervals")),
+    "scan": (scan_file, scan, [
+        ("--rows", dict(type=row_count, help="expected number of ready intervals, and of en intervals with --address")),
+        ("--address", dict(action="store_true", help="also judge the winner address of every en interval")),
     ]),
     "accuracy": (single("accuracy.data", ("time", "v(out)", *INPUTS)), accuracy, [
         ("--at", dict(type=time_list, required=True, help="sample times in s, comma separated")),

@@ -457,7 +457,7 @@ def failed(result, message):
 INPUTS = [f"v(vin{k})" for k in range(8)]
 
 
-def scan_case(folder, errors, amplitudes):
+def scan_case(folder, errors, amplitudes, extra=None):
     t = np.arange(0, 2000 * NS, 0.5 * NS)
     rows = [(200 * NS, 700 * NS), (1000 * NS, 1500 * NS)]
     ready = logic(t, [edge for row in rows for edge in row])
@@ -474,7 +474,9 @@ def scan_case(folder, errors, amplitudes):
         ripple = np.where(t < at - 100 * NS, 10 * MV, np.where(t < at - 50 * NS, amplitude, 0.0)) * sine
         out = np.where(held, min(level) + error + ripple, out)
         out = np.where((t > at) & (t <= fall), out + 0.05, out)
-    write_wave(folder / "scan.data", ["time", "v(ready)", "v(out)", *INPUTS], [t, ready, out, *inputs])
+    extra = extra or {}
+    write_wave(folder / "scan.data", ["time", "v(ready)", "v(out)", *INPUTS, *extra],
+               [t, ready, out, *inputs, *extra.values()])
 
 
 @pytest.mark.parametrize("errors, amplitudes", [
@@ -1074,3 +1076,74 @@ def test_post_address_rejects(tmp_path):
     failed(post(tmp_path, "address", "--rows", "2", "--flat", "1,2"), "does not fit its flat row")
     failed(post(tmp_path, "address", "--rows", "2"), "does not fit its scan row")
     failed(post(tmp_path, "address", "--rows", "2", "--flat", "3"), "beyond the 2 rows")
+
+
+# ADDRESS IN THE SCAN
+
+SCAN_WINNERS = ((3, 0), (6, 0))     # lowest channel of each row of scan_case, without multi
+
+
+def scan_address(delays, shown=SCAN_WINNERS):
+    """Address columns for scan_case: en from 50 ns before each ready interval to 10 ns after
+    it, and valid from the given delay after en until en falls."""
+    t = np.arange(0, 2000 * NS, 0.5 * NS)
+    rows = [(150 * NS, 710 * NS), (950 * NS, 1510 * NS)]
+    columns = {name: np.zeros_like(t) for name in ADDRESS}
+    columns["v(en)"] = logic(t, [edge for row in rows for edge in row])
+    columns["v(valid)"] = logic(t, [edge for (rise, fall), delay in zip(rows, delays) for edge in (rise + delay, fall)])
+    for (rise, fall), delay, (win, multi) in zip(rows, delays, shown):
+        held = (t >= rise + delay) & (t < fall)
+        for bit in range(3):
+            columns[ADDRESS[bit]] = np.where(held & bool(win >> bit & 1), 1.2, columns[ADDRESS[bit]])
+        columns["v(multi)"] = np.where(held & bool(multi), 1.2, columns["v(multi)"])
+
+    first, second = (win for win, _ in SCAN_WINNERS)
+    for k, name in enumerate(FLAGS):
+        columns[name] = np.where(t < 850 * NS, 1.2 * (k == first), 1.2 * (k == second))
+    return columns
+
+
+@pytest.mark.parametrize("delays", [(300 * NS, 350 * NS), (350 * NS, 300 * NS)])
+def test_post_scan_address(tmp_path, delays):
+    scan_case(tmp_path, (2 * MV, -3 * MV), (0.5 * MV, 1.5 * MV), scan_address(delays))
+    values = figures(post(tmp_path, "scan", "--rows", "2", "--address"))
+    assert list(values)[:4] == ["err_abs_max_mv", "err_worst_mv", "ripple_mv", "rows"]
+    assert values["err_abs_max_mv"] == pytest.approx(3.0, abs=1e-4)
+    assert values["address_errors"] == 0
+    assert values["address_time_ns"] == pytest.approx(350, abs=0.01)
+    assert values["address_time_1_ns"] == pytest.approx(delays[0] / NS, abs=0.01)
+    assert values["address_time_2_ns"] == pytest.approx(delays[1] / NS, abs=0.01)
+    assert values["address_scan_flags_max"] == 1
+    assert "address_flat_flags_min" not in values
+
+
+def test_post_scan_without_address_ignores_its_columns(tmp_path):
+    scan_case(tmp_path, (2 * MV, -3 * MV), (0.5 * MV, 1.5 * MV), scan_address((300 * NS, 350 * NS)))
+    values = figures(post(tmp_path, "scan", "--rows", "2"))
+    assert list(values) == ["err_abs_max_mv", "err_worst_mv", "ripple_mv", "rows"]
+
+
+@pytest.mark.parametrize("shown, message", [
+    (((3, 0), (5, 0)), "row 2 at"),
+    (((3, 1), (6, 0)), "expected win 3 without multi"),
+])
+def test_post_scan_address_counts_wrong_rows(tmp_path, shown, message):
+    scan_case(tmp_path, (2 * MV, -3 * MV), (0.5 * MV, 1.5 * MV), scan_address((300 * NS, 350 * NS), shown))
+    result = post(tmp_path, "scan", "--rows", "2", "--address")
+    assert result.returncode == 0
+    assert "address_errors = 1" in result.stdout.splitlines()
+    assert message in result.stderr
+
+
+def test_post_scan_address_rejects(tmp_path):
+    scan_case(tmp_path, (2 * MV, -3 * MV), (0.5 * MV, 1.5 * MV))
+    failed(post(tmp_path, "scan", "--rows", "2", "--address"), "missing column(s) v(en)")
+
+    scan_case(tmp_path, (2 * MV, -3 * MV), (0.5 * MV, 1.5 * MV), scan_address((300 * NS, 350 * NS)))
+    failed(post(tmp_path, "scan", "--address"), "--address needs --rows")
+
+    path = tmp_path / "scan.data"
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].rsplit(" ", 1)[0]
+    path.write_text("\n".join(lines) + "\n")
+    failed(post(tmp_path, "scan", "--rows", "2", "--address"), "scan.data:41: 24 values for 25 columns")

@@ -26,7 +26,7 @@ A complex vector is written as two adjacent columns under the same name (real pa
 
 | Bench | File and columns | Options | Figures |
 | --- | --- | --- | --- |
-| `scan` | `scan.data`: time, v(ready), v(out), v(vin0) to v(vin7) | `--rows N` | `err_abs_max_mv`, `err_worst_mv`, `ripple_mv`, `rows` |
+| `scan` | `scan.data`: time, v(ready), v(out), v(vin0) to v(vin7), and with `--address` the columns of the address post | `--rows N`, `--address` | `err_abs_max_mv`, `err_worst_mv`, `ripple_mv`, `rows`, and with `--address` those of the address post as `address_errors`, `address_time_ns` and so on |
 | `accuracy` | `accuracy.data`: time, v(out), v(vin0) to v(vin7) | `--at T1,T2,...` | `err_abs_max_mv`, `err_worst_mv`, `err_N_mv` |
 | `step` | `step.data`: time, v(vinK) of each stepping channel, v(out) | `--edges T1,T2,...`, `--settle-window W`, `--inputs K1,K2,...`, `--winners NAME:K,...` | `settle_ns`, `settle_NAME_ns`, `settle_N_ns` |
 | `change` | `change.data`: time, v(vin3) (the winner that steps), v(out) | `--edges T1,T2,...`, `--settle-window W`, `--hold H`, `--out-move V` | `settle_ns`, `settle_N_ns` |
@@ -34,6 +34,7 @@ A complex vector is written as two adjacent columns under the same name (real pa
 | `loop` | `loop.data` and/or `loop_*.data`: frequency, tmag, tphase | `--winners NAME:K,...` | `pm_deg`, `cond_gain_min_db`, `pm_NAME_deg`, `cond_gain_NAME_db`, `pm_N_deg`, `fu_N_mhz`, `crossings_N`, `cond_crossings_N`, `cond_gain_N_db` |
 | `handover` | `handover.data`: time, v(out), v(vin0) to v(vin7) | `--edges T1,T2,...`, `--window W`, `--hold H` | `err_300n_mv`, `err_1u_mv`, `settle_4mv_ns`, `settle_8mv_ns`, each also per edge as `err_300n_N_mv` and so on |
 | `recovery` | `recovery.data`: time, v(ready), v(out), v(vin0) to v(vin7) | `--rows N`, `--judged R1,R2,...` | `err_abs_max_mv`, `err_worst_mv`, `ripple_mv` over the judged rows, `err_N_mv` for every row |
+| `address` | `address.data`: time, v(en), v(out), v(win0) to v(win2), v(valid), v(multi), v(vin0) to v(vin7), v(flag0) to v(flag7) | `--rows N`, `--flat R1,R2,...` | `errors`, `time_ns`, `out_settle_ns`, `after_out_min_ns`, `after_out_max_ns`, `scan_flags_max`, `flat_flags_min`, `time_N_ns`, `out_settle_N_ns` |
 | `range` | `range.data`: v-sweep, v(out), v(vin3) | `--start V`, `--limit V` | `follow_low_v`, `follow_high_v` |
 
 Times on the command line are in seconds. Lists must be in increasing order.
@@ -43,6 +44,8 @@ The error is always OUT minus the lowest input, so a positive error means OUT si
 ### Scan
 
 A row is an interval where v(ready) is above 0.6 V. An interval that is still open at the end of the run is closed at the last time point and counts as a row. The error is sampled 10 ns before ready falls, and the ripple is the peak-to-peak of OUT over the 100 ns before that sample point. Both must lie inside the ready interval, so every interval must be longer than 110 ns. When `--rows` is given, a different number of intervals is an error.
+
+With `--address` the same run is also judged as in the address post, with every row a scan row, and the address figures follow the scan's own with the prefix `address_`. The option needs `--rows`, which then also gives the number of en intervals.
 
 ### Step
 
@@ -82,6 +85,17 @@ With `--winners`, every file must be named `loop_K_LEVEL.data` for a channel K t
 ### Recovery
 
 Rows are found and sampled as in the scan. Only the rows named by `--judged` (counted from 1) enter the three summary figures, because the others hold an input outside the range on purpose.
+
+### Winner address
+
+A row is an interval where v(en) is above 0.6 V, and a different number of intervals than `--rows` is an error. The logic levels are judged against the highest level of v(en), which is the logic supply: a level up to 30 % of it is low, one from 70 % is high, and one in between is unknown. The inputs are sampled 10 ns before en falls, and a row is flat when all eight lie within 1 mV of the lowest. The rows named by `--flat` must be flat and the others must not, or the run fails.
+
+A row counts in `errors` when v(valid) never rises above 0.6 V while en is high, or when a read 2 ns after a rise of valid or 2 ns before it falls (or before en falls) finds an unknown level, an address other than the lowest channel with multi low in a scan row, or multi low in a flat row. stderr names every such row. A row without valid counts the whole en interval as its time.
+
+- `time_ns` is the worst time from the en rise to the first valid rise of a row.
+- `out_settle_ns` is the worst time from the en rise until OUT stays within 4 mV of its value at the sample point.
+- `after_out_min_ns` and `after_out_max_ns` are the extremes of the valid rise less that settle time, over the rows that have a valid.
+- `scan_flags_max` is the most flags above 0.6 V at the sample point in a scan row, and `flat_flags_min` the fewest in a flat row.
 
 ### Range
 
