@@ -10,13 +10,13 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/witmin_ctrl.sdc
 
 # FLOORPLAN
-# The cells take 3358 um^2 after synthesis and 3836 um^2 with the clock tree and repair buffers.
-# The core of 74.88 x 75.6 um (20 rows) holds them at a placement density of 0.65; at 0.5 the
-# placer would raise its target to 0.63 by itself (GPL-0302). The 17.5 um around it hold the
+# The cells take 3513 um^2 after synthesis and 4061 um^2 with the clock tree and repair buffers.
+# The core of 74.88 x 75.6 um (20 rows) holds them at a placement density of 0.7; at 0.65 the
+# placer would raise its target to 0.68 by itself (GPL-0302). The 17.5 um around it hold the
 # power ring.
 export DIE_AREA = 0 0 110.4 113.4
 export CORE_AREA = 17.76 18.9 92.64 94.5
-export PLACE_DENSITY = 0.65
+export PLACE_DENSITY = 0.7
 export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 

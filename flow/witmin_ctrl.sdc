@@ -16,14 +16,14 @@ set_load 0.01 [all_outputs]
 # PORT DELAYS
 # The delays count from the mean clock arrival at the registers, which is '-clock clk' before the
 # tree and a reference pin after it ('signoff help timing'). This file is read again after the
-# tree for that reason (post_cts.tcl). en and rst_n reach the synchroniser and the asynchronous
-# resets, pd, pre, cell_pre and ready go to the level shifters, and win, valid and multi go to
-# the sensor's logic.
+# tree for that reason (post_cts.tcl). en, mode and rst_n reach the synchronisers and the
+# asynchronous resets, pd, pd_min, pd_max, pre, cell_pre and ready go to the level shifters, and
+# win, valid and multi go to the sensor's logic.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
-# flag comes from the comparators with no clock, so like en it is budgeted only to keep the
-# wires to its first synchroniser flops short.
-set inputs [list [get_ports en] [get_ports rst_n] [get_ports flag*]]
+# flag comes from the comparators and mode from the sensor's logic with no clock, so like en they
+# are budgeted only to keep the wires to their first synchroniser flops short.
+set inputs [list [get_ports en] [get_ports mode] [get_ports rst_n] [get_ports flag*]]
 set outputs [all_outputs]
 set_input_delay {*}$outside -max [expr {$clk_period * $io_share}] $inputs
 set_input_delay {*}$outside -min 0.0 $inputs

@@ -17,10 +17,13 @@ module tb_witmin_ctrl;
     logic clk = 1'b0;
     logic rst_n = 1'b1;
     logic en = 1'b0;
+    logic mode = 1'b0;
     logic [7:0] flag = FLAGS;
     logic pd, pre, cell_pre, ready;
     logic [2:0] win;
     logic valid, multi;
+    logic pd_min, pd_max;
+    bit expected_mode = 1'b0;                     // mode in force at the present or next wake
 
     int failures = 0;
     int unknown_outputs = 0;
@@ -35,6 +38,10 @@ module tb_witmin_ctrl;
     int pd_rise_edge, pd_fall_edge, pre_rise_edge, pre_fall_edge;
     int ready_rise_edge, ready_fall_edge, cell_pre_rise_edge, cell_pre_fall_edge;
     int valid_rise_edge, valid_fall_edge;
+    int pd_min_rises, pd_min_falls, pd_max_rises, pd_max_falls;
+    realtime pd_min_rise_time, pd_min_fall_time, pd_max_rise_time, pd_max_fall_time;
+    int pd_min_rise_edge, pd_min_fall_edge, pd_max_rise_edge, pd_max_fall_edge;
+    realtime pd_change_time = -1.0;               // last change of pd, never cleared
     int pre_cycles;                               // clock edges sampled with pre high
     int cell_pre_cycles;                          // clock edges sampled with cell_pre high
     logic [7:0] flag_sampled;                     // flag at the last rising clock edge
@@ -44,6 +51,7 @@ module tb_witmin_ctrl;
         .clk     (clk),
         .rst_n   (rst_n),
         .en      (en),
+        .mode    (mode),
         .flag    (flag),
         .pd      (pd),
         .pre     (pre),
@@ -51,7 +59,9 @@ module tb_witmin_ctrl;
         .ready   (ready),
         .win     (win),
         .valid   (valid),
-        .multi   (multi)
+        .multi   (multi),
+        .pd_min  (pd_min),
+        .pd_max  (pd_max)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -112,6 +122,28 @@ module tb_witmin_ctrl;
             ready_fall_edge = edges;
         end
 
+    always @(pd_min)
+        if (pd_min === 1'b1) begin
+            pd_min_rises++;
+            pd_min_rise_time = $realtime;
+            pd_min_rise_edge = edges;
+        end else if (pd_min === 1'b0) begin
+            pd_min_falls++;
+            pd_min_fall_time = $realtime;
+            pd_min_fall_edge = edges;
+        end
+
+    always @(pd_max)
+        if (pd_max === 1'b1) begin
+            pd_max_rises++;
+            pd_max_rise_time = $realtime;
+            pd_max_rise_edge = edges;
+        end else if (pd_max === 1'b0) begin
+            pd_max_falls++;
+            pd_max_fall_time = $realtime;
+            pd_max_fall_edge = edges;
+        end
+
     always @(valid)
         if (valid === 1'b1) begin
             valid_rises++;
@@ -126,14 +158,15 @@ module tb_witmin_ctrl;
     // UNKNOWN OUTPUTS
     // Icarus 13 gives $isunknown of a concatenation as 1 for known bits, so the reduction XOR is used.
     function automatic bit outputs_unknown();
-        return (^{pd, pre, cell_pre, ready, win, valid, multi}) === 1'bx;
+        return (^{pd, pre, cell_pre, ready, win, valid, multi, pd_min, pd_max}) === 1'bx;
     endfunction
 
-    always @(pd, pre, cell_pre, ready, win, valid, multi, negedge clk)
+    always @(pd, pre, cell_pre, ready, win, valid, multi, pd_min, pd_max, negedge clk)
         if (reset_seen && outputs_unknown()) begin
             unknown_outputs++;
-            $display("UNKNOWN %0.3f ns: pd=%b pre=%b cell_pre=%b ready=%b win=%b valid=%b multi=%b",
-                     $realtime, pd, pre, cell_pre, ready, win, valid, multi);
+            $display({"UNKNOWN %0.3f ns: pd=%b pre=%b cell_pre=%b ready=%b win=%b valid=%b multi=%b",
+                      " pd_min=%b pd_max=%b"},
+                     $realtime, pd, pre, cell_pre, ready, win, valid, multi, pd_min, pd_max);
         end
 
     // EXCLUSIVE STATES
@@ -175,6 +208,36 @@ module tb_witmin_ctrl;
                 failures++;
                 $display("FAIL %0.3f ns: win=%b multi=%b for flag=%b", $realtime, win, multi, flag_sampled);
             end
+        end
+
+    // ARRAY POWER-DOWN
+    // Both arrays sleep while pd is high and exactly one is awake while it is low. pd_min and pd_max
+    // may only move in a time step where pd moves, and are judged once that step has settled.
+    always @(pd)
+        pd_change_time = $realtime;
+
+    always @(pd, pd_min, pd_max)
+        if (reset_seen) begin : array_power_down
+            realtime changed;
+            changed = $realtime;
+            #(SETTLE / 2);
+            if (!near(pd_change_time, changed)) begin
+                failures++;
+                $display("FAIL %0.3f ns: pd_min=%b pd_max=%b moved without pd", changed, pd_min, pd_max);
+            end
+            if (!((pd === 1'b1 && {pd_min, pd_max} === 2'b11)
+                  || (pd === 1'b0 && ({pd_min, pd_max} === 2'b01 || {pd_min, pd_max} === 2'b10)))) begin
+                failures++;
+                $display("FAIL %0.3f ns: pd_min=%b pd_max=%b with pd=%b", $realtime, pd_min, pd_max, pd);
+            end
+        end
+
+    // ENCODER IN MAXIMUM MODE
+    // The flags belong to the minimum array, so no address may show while it sleeps.
+    always @(negedge clk)
+        if (reset_seen && pd_min === 1'b1 && (valid !== 1'b0 || win !== 3'd0 || multi !== 1'b0)) begin
+            failures++;
+            $display("FAIL %0.3f ns: valid=%b win=%b multi=%b with pd_min high", $realtime, valid, win, multi);
         end
 
     // CELL PRECHARGE INSIDE PRECHARGE
@@ -229,6 +292,18 @@ module tb_witmin_ctrl;
         cell_pre_fall_edge = -1;
         valid_rise_edge = -1;
         valid_fall_edge = -1;
+        pd_min_rises = 0;
+        pd_min_falls = 0;
+        pd_max_rises = 0;
+        pd_max_falls = 0;
+        pd_min_rise_time = -1.0;
+        pd_min_fall_time = -1.0;
+        pd_max_rise_time = -1.0;
+        pd_max_fall_time = -1.0;
+        pd_min_rise_edge = -1;
+        pd_min_fall_edge = -1;
+        pd_max_rise_edge = -1;
+        pd_max_fall_edge = -1;
         pre_cycles = 0;
         cell_pre_cycles = 0;
     endtask
@@ -243,6 +318,21 @@ module tb_witmin_ctrl;
         check(cell_pre === 1'b0, {label, ": cell_pre low"});
         check(ready === 1'b0, {label, ": ready low"});
         check(valid === 1'b0 && win === 3'd0 && multi === 1'b0, {label, ": valid, win and multi low"});
+        check(pd_min === 1'b1 && pd_max === 1'b1, {label, ": pd_min and pd_max high"});
+    endtask
+
+    // Called after pd has fallen once since clear_records: the array of the mode in force woke on
+    // the edge where pd fell and stays awake, and the other array never moved.
+    task automatic check_selection(input string label);
+        if (expected_mode) begin
+            check(pd_max === 1'b0 && pd_max_falls == 1 && pd_max_rises == 0 && pd_max_fall_edge == pd_fall_edge
+                  && near(pd_max_fall_time, pd_fall_time), {label, ": pd_max falls with pd"});
+            check(pd_min === 1'b1 && pd_min_falls == 0 && pd_min_rises == 0, {label, ": pd_min stays high"});
+        end else begin
+            check(pd_min === 1'b0 && pd_min_falls == 1 && pd_min_rises == 0 && pd_min_fall_edge == pd_fall_edge
+                  && near(pd_min_fall_time, pd_fall_time), {label, ": pd_min falls with pd"});
+            check(pd_max === 1'b1 && pd_max_falls == 0 && pd_max_rises == 0, {label, ": pd_max stays high"});
+        end
     endtask
 
     // Waits for the falling clock edge after the given rising edge, counted from clear_records.
@@ -281,6 +371,7 @@ module tb_witmin_ctrl;
         check(valid === 1'b0 && valid_rises == 0, {label, ": valid low in precharge"});
         check(cell_pre === 1'b1 && cell_pre_rises == 1 && near(cell_pre_rise_time, pre_rise_time),
               {label, ": cell_pre rises with pre"});
+        check_selection(label);
 
         #(CELL_PRECHARGE_CYCLES * PERIOD);
         check(cell_pre === 1'b0 && cell_pre_falls == 1 && pre === 1'b1 && pre_falls == 0,
@@ -305,12 +396,20 @@ module tb_witmin_ctrl;
         check(valid === 1'b0 && valid_rises == 0, {label, ": valid low on the fourth edge after ready"});
 
         #(PERIOD);
-        check(valid === 1'b1 && valid_rises == 1 && valid_falls == 0
-              && valid_rise_edge == ready_rise_edge + READY_TO_VALID
-              && near(valid_rise_time - ready_rise_time, READY_TO_VALID * PERIOD),
-              {label, ": valid rises on the fifth edge after ready"});
-        check(win === expected_win(flag) && multi === expected_multi(flag), {label, ": address"});
-        check(ready === 1'b1 && ready_falls == 0, {label, ": ready holds with valid"});
+        if (expected_mode) begin
+            #(3 * PERIOD);
+            check(valid === 1'b0 && valid_rises == 0 && win === 3'd0 && multi === 1'b0,
+                  {label, ": valid, win and multi low in maximum mode"});
+            check(ready === 1'b1 && ready_falls == 0, {label, ": ready holds"});
+        end else begin
+            check(valid === 1'b1 && valid_rises == 1 && valid_falls == 0
+                  && valid_rise_edge == ready_rise_edge + READY_TO_VALID
+                  && near(valid_rise_time - ready_rise_time, READY_TO_VALID * PERIOD),
+                  {label, ": valid rises on the fifth edge after ready"});
+            check(win === expected_win(flag) && multi === expected_multi(flag), {label, ": address"});
+            check(ready === 1'b1 && ready_falls == 0, {label, ": ready holds with valid"});
+        end
+        check_selection(label);
     endtask
 
     // Called just after clear_records, at the moment en falls.
@@ -332,16 +431,24 @@ module tb_witmin_ctrl;
         check(cell_pre_rises == 0 && cell_pre_falls <= 1
               && (cell_pre_falls == 0 || cell_pre_fall_edge <= pd_rise_edge),
               {label, ": cell_pre clears no later than pd"});
-        if (from_ready)
+        if (from_ready && !expected_mode)
             check(valid_falls == 1 && near(valid_fall_time, ready_fall_time)
                   && valid_fall_edge == ready_fall_edge, {label, ": valid clears with ready"});
         else
             check(valid_rises == 0 && valid_falls == 0, {label, ": no valid"});
+        if (expected_mode)
+            check(pd_max_rises == 1 && pd_max_rise_edge == pd_rise_edge && near(pd_max_rise_time, pd_rise_time)
+                  && pd_min_rises == 0 && pd_min_falls == 0 && pd_max_falls == 0,
+                  {label, ": pd_max rises with pd"});
+        else
+            check(pd_min_rises == 1 && pd_min_rise_edge == pd_rise_edge && near(pd_min_rise_time, pd_rise_time)
+                  && pd_max_rises == 0 && pd_max_falls == 0 && pd_min_falls == 0,
+                  {label, ": pd_min rises with pd"});
 
         #(3 * PERIOD);
         check_asleep(label);
         check(pd_falls == 0 && pre_rises == 0 && ready_rises == 0 && cell_pre_rises == 0
-              && valid_rises == 0, {label, ": stays asleep"});
+              && valid_rises == 0 && pd_min_falls == 0 && pd_max_falls == 0, {label, ": stays asleep"});
     endtask
 
     // Called just after clear_records, at the moment the flags change while valid is high. The
@@ -437,8 +544,8 @@ module tb_witmin_ctrl;
         check(edges == 0, {label, ": checked before a clock edge"});
         #(3 * PERIOD);
         check_asleep({label, ", held"});
-        check(pd_falls == 0 && pre_rises == 0 && ready_rises == 0 && cell_pre_rises == 0,
-              {label, ": no output moves in reset"});
+        check(pd_falls == 0 && pre_rises == 0 && ready_rises == 0 && cell_pre_rises == 0
+              && pd_min_falls == 0 && pd_max_falls == 0, {label, ": no output moves in reset"});
         @(posedge clk);
         #(PERIOD / 2 - 2.0);
         clear_records();
@@ -827,6 +934,129 @@ module tb_witmin_ctrl;
         check(valid === 1'b1 && win === 3'd3 && multi === 1'b1, "before drop in a row: valid");
         lower_en(4.0);
         expect_drop("drop in a row", 1'b1);
+        flag = FLAGS;
+
+        // MAXIMUM MODE
+        // Flags stay set through every maximum wake, and no address may come of them.
+        #(3 * PERIOD);
+        mode = 1'b1;
+        expected_mode = 1'b1;
+        raise_en(8.0);
+        expect_wake("maximum wake");
+        flag = 8'hff;
+        #(8 * PERIOD);
+        check(valid === 1'b0 && valid_rises == 0 && ready === 1'b1, "maximum wake: all flags set, no valid");
+        flag = 8'h08;
+
+        @(posedge clk);
+        #3;
+        clear_records();
+        mode = 1'b0;
+        #(8 * PERIOD);
+        check(pd === 1'b0 && ready === 1'b1 && pd_min === 1'b1 && pd_max === 1'b0
+              && pd_min_falls == 0 && pd_max_rises == 0, "mode change in a maximum wake: no effect");
+        check(valid === 1'b0 && valid_rises == 0, "mode change in a maximum wake: no valid");
+        lower_en(2.0);
+        expect_drop("drop from a maximum wake", 1'b1);
+        expected_mode = 1'b0;
+        raise_en(8.0);
+        expect_wake("minimum wake after a change in a maximum wake");
+
+        // A change in precharge must not move the arrays or the address either.
+        lower_en(2.0);
+        expect_drop("drop before a mode change in precharge", 1'b1);
+        raise_en(8.0);
+        fork
+            expect_wake("mode change in precharge");
+            #((SYNC_EDGES + 3) * PERIOD) mode = 1'b1;
+        join
+        #(4 * PERIOD);
+        check(valid === 1'b1 && valid_falls == 0 && win === 3'd3 && pd_min === 1'b0 && pd_max === 1'b1,
+              "mode change in precharge: minimum mode holds");
+        lower_en(2.0);
+        expect_drop("drop after a mode change in precharge", 1'b1);
+        expected_mode = 1'b1;
+        raise_en(8.0);
+        expect_wake("maximum wake after a change in a minimum wake");
+
+        // LATCH EDGE
+        // mode goes through as many flops as en, so a change together with en is taken at once,
+        // and one after the first edge has sampled en waits for the next wake.
+        lower_en(2.0);
+        expect_drop("drop before mode with en", 1'b1);
+        @(posedge clk);
+        #8;
+        clear_records();
+        en = 1'b1;
+        mode = 1'b0;
+        expected_mode = 1'b0;
+        expect_wake("mode changed together with en");
+
+        lower_en(2.0);
+        expect_drop("drop before mode after en", 1'b1);
+        raise_en(8.0);
+        fork
+            expect_wake("mode changed one cycle after en");
+            #(PERIOD) mode = 1'b1;
+        join
+        lower_en(2.0);
+        expect_drop("drop after mode after en", 1'b1);
+        expected_mode = 1'b1;
+        raise_en(8.0);
+        expect_wake("maximum wake after mode after en");
+
+        // ONE CYCLE OF POWER-DOWN
+        // A low pulse on en that one edge samples is a power-down, so the mode may change through it.
+        mode = 1'b0;
+        @(negedge clk);
+        #6;
+        clear_records();
+        start = $realtime;
+        en = 1'b0;
+        #8 en = 1'b1;
+        #(start + SYNC_EDGES * PERIOD + SETTLE - $realtime);
+        check_asleep("one cycle of power-down");
+        check(pd_max_rises == 1 && pd_max_rise_edge == pd_rise_edge && near(pd_max_rise_time, pd_rise_time)
+              && pd_min_falls == 0 && pd_min_rises == 0, "one cycle of power-down: pd_max rises with pd");
+        #(PERIOD);
+        check(pd === 1'b0 && pd_falls == 1 && pd_min === 1'b0 && pd_min_falls == 1
+              && pd_min_fall_edge == pd_fall_edge && near(pd_min_fall_time, pd_fall_time)
+              && pd_max === 1'b1 && pd_max_falls == 0, "one cycle of power-down: pd_min falls with pd");
+        wait_edges(SYNC_EDGES + 1 + PRECHARGE_CYCLES + READY_TO_VALID);
+        check(ready === 1'b1 && valid === 1'b1 && valid_rises == 1
+              && valid_rise_edge == ready_rise_edge + READY_TO_VALID && win === 3'd3 && multi === 1'b0,
+              "one cycle of power-down: minimum wake with its address");
+        expected_mode = 1'b0;
+
+        // RESET IN MAXIMUM MODE
+        lower_en(2.0);
+        expect_drop("drop before reset in a maximum wake", 1'b1);
+        mode = 1'b1;
+        expected_mode = 1'b1;
+        raise_en(8.0);
+        expect_wake("maximum wake before reset");
+        pulse_reset("reset in a maximum wake", 7.0);
+        expect_wake("maximum wake after reset");
+
+        // ALTERNATING WAKES
+        // The mode changes at a different time of each power-down, with one flag set each time.
+        for (int wake = 0; wake < 6; wake++) begin
+            lower_en(1.0 + 3.0 * wake);
+            expect_drop($sformatf("drop before alternating wake %0d", wake), 1'b1);
+            #(0.5 + 3.5 * wake);
+            mode = ~mode;
+            expected_mode = mode;
+            flag = 8'b1 << wake;
+            raise_en(19.0 - 3.0 * wake);
+            expect_wake($sformatf("alternating wake %0d in %s mode", wake, mode ? "maximum" : "minimum"));
+            #(4 * PERIOD);
+            check_selection($sformatf("alternating wake %0d, later", wake));
+        end
+
+        lower_en(2.0);
+        expect_drop("drop after alternating wakes", 1'b1);
+        mode = 1'b0;
+        expected_mode = 1'b0;
         flag = FLAGS;
 
         raise_en(8.0);

@@ -84,6 +84,12 @@ On the final core Metal2 is at 38.3 % and Metal3 at 43.1 %, and the minimal deck
 
 The encoder now compares three synchronised flag samples and counts the edges since ready, which adds eleven flops. Its cells take 3358 um^2 after synthesis and 3836 um^2 at the finish, so at the old density of 0.5 the placer raised its target to 0.63 by itself. The configuration now sets 0.65. On the same die the flow gives 14.8 ns of setup slack, 0.115 ns of hold slack and no violation (`flow/run.sh`, run once at commit e16e22e and again as the flow bench of the extracted run at commit 8014f5f).
 
+## With the maximum-select mode
+
+The mode adds three flops to the sequencer (its first synchroniser stage and the power-down flops of the two arrays). The cells take 3513 um^2 after synthesis and 4053 um^2 at the finish. At the old density of 0.65 the placer raised its target to 0.68 by itself, so the configuration now sets 0.7. On the same die the flow gives 14.26 ns of setup slack, 0.115 ns of hold slack and no violation (`signoff sim signoff/witmin.toml flow`).
+
+Metal2 is now at 35.9 %, 0.9 points above its limit, against 38.3 % with the encoder alone. A run at 0.65 gave 35.8 %, so the placement density does not set it. The next growth of the logic should be checked against M2.j/k first.
+
 ## Open points
 
 - The fill reaches the die edge, as the metal fill did before (`space_to_outline` 0). Where the sequencer is placed, the shapes around it must keep the fill spacings from its edge (0.42 um for Activ and metal fill, 1.1 um for GatPoly fill).
