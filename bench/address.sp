@@ -4,6 +4,7 @@ Witmin winner address in a flat field: the logic wakes the macro for three rows 
 .include $ROOT/bench/include/fixture.sp
 .include $ROOT/bench/include/clock.sp
 .include $ROOT/bench/include/sequencer.sp
+.include $ROOT/bench/include/minimum.sp
 
 * ROWS
 * Every 900 ns the macro is enabled for 750 ns. Inputs move in the middle of power-down. The

@@ -4,6 +4,7 @@ Witmin winner change: the lowest input steps 100 mV up so that the runner-up 50 
 .include $ROOT/bench/include/fixture.sp
 .include $ROOT/bench/include/clock.sp
 .include $ROOT/bench/include/sequencer.sp
+.include $ROOT/bench/include/minimum.sp
 
 * ENABLE
 ven en_drv 0 pwl(0 0 100n 0 102n {vddd})

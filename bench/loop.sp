@@ -17,18 +17,13 @@ vsrc6 src6 0 1.8
 vsrc7 src7 0 1.8
 
 * MACRO OPENED AT YS
-* The witmin level is rebuilt here so that the probe can sit between the followers (YS_CORE)
-* and RL of the shunt (YS_SHUNT).
-xcore VIN0 VIN1 VIN2 VIN3 VIN4 VIN5 VIN6 VIN7 OUT YS_CORE FD0 FD1 FD2 FD3 FD4 FD5 FD6 FD7 VBP VBN PD PDB CPRE CPREB VDD 0 core
-xshunt YS_SHUNT OUT VBS VBNC PD 0 shunt
-xbias IBIAS VBP VBN VBNC VBS PD PDB VDD 0 bias
-xpdpre VBP VBN VBNC VBS PD PDB PRE PREB CPRE VDD 0 pd_pre
-xlpd PD_LV PD PDB VDDD_OFF 0 VDDD VDD 0 level_up
-xlpre PRE_LV PRE PREB 0 VDDD_OFF VDDD VDD 0 level_up
-xlcpre CPRE_LV CPRE CPREB 0 VDDD_OFF VDDD VDD 0 level_up
-xvs VDDD VDDD_OFF PD VDD 0 vddd_sense
-xload OUT 0 cap_cmim w=36.5u l=36.5u
-.include $ROOT/bench/include/flags.sp
+* The macro is rebuilt so that the probe can sit between the minimum array's followers (YS_CORE)
+* and RL of its shunt (YS_SHUNT).
+xcore VIN0 VIN1 VIN2 VIN3 VIN4 VIN5 VIN6 VIN7 OUT YS_CORE FD0 FD1 FD2 FD3 FD4 FD5 FD6 FD7 VBPM VBN PDMIN PDMINB CPRE CPREB VDD 0 core
+xshunt YS_SHUNT OUT VBS VBNC PDMIN 0 shunt
+xcoremax VIN0 VIN1 VIN2 VIN3 VIN4 VIN5 VIN6 VIN7 OUT YSM VBNM VBNC VBP PDMAX PDMAXB CPRE CPREB VDD 0 core_max
+xshuntmax YSM OUT VBR PDMAXB VDD 0 shunt_max
+.include $ROOT/bench/include/periphery.sp
 
 * PROBE
 vprobe YS_SHUNT YS_CORE dc 0 ac {voltage_probe}
@@ -54,7 +49,7 @@ foreach winner 3 5
         let j = j + 1
       end
       op
-      if abs(v(pd)) > 0.1
+      if abs(v(pdmin)) gt 0.1
         echo "loop: the macro is not awake at the operating point"
         quit 1
       end

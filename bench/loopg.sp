@@ -20,36 +20,31 @@ vsrc7 src7 0 1.8
 * CHANNELS
 * The core is rebuilt from its channels so that the probe can sit between the drains of M3
 * and M5 of channel 3 (G3_SENSE) and the gate side of its M2 (G3_GATE). Keep it equal to core.
-xg0 VIN0 G0 VBN PDB CPRE VDD 0 gm_in
-xc0 G0 G0 OUT YS FD0 VBP PD PDB CPREB VDD 0 rgc_cell
-xg1 VIN1 G1 VBN PDB CPRE VDD 0 gm_in
-xc1 G1 G1 OUT YS FD1 VBP PD PDB CPREB VDD 0 rgc_cell
-xg2 VIN2 G2 VBN PDB CPRE VDD 0 gm_in
-xc2 G2 G2 OUT YS FD2 VBP PD PDB CPREB VDD 0 rgc_cell
-xg3 VIN3 G3_SENSE VBN PDB CPRE VDD 0 gm_in
-xc3 G3_SENSE G3_GATE OUT YS FD3 VBP PD PDB CPREB VDD 0 rgc_cell
-xg4 VIN4 G4 VBN PDB CPRE VDD 0 gm_in
-xc4 G4 G4 OUT YS FD4 VBP PD PDB CPREB VDD 0 rgc_cell
-xg5 VIN5 G5 VBN PDB CPRE VDD 0 gm_in
-xc5 G5 G5 OUT YS FD5 VBP PD PDB CPREB VDD 0 rgc_cell
-xg6 VIN6 G6 VBN PDB CPRE VDD 0 gm_in
-xc6 G6 G6 OUT YS FD6 VBP PD PDB CPREB VDD 0 rgc_cell
-xg7 VIN7 G7 VBN PDB CPRE VDD 0 gm_in
-xc7 G7 G7 OUT YS FD7 VBP PD PDB CPREB VDD 0 rgc_cell
+xg0 VIN0 G0 VBN PDMINB CPRE VDD 0 gm_in
+xc0 G0 G0 OUT YS FD0 VBPM PDMIN PDMINB CPREB VDD 0 rgc_cell
+xg1 VIN1 G1 VBN PDMINB CPRE VDD 0 gm_in
+xc1 G1 G1 OUT YS FD1 VBPM PDMIN PDMINB CPREB VDD 0 rgc_cell
+xg2 VIN2 G2 VBN PDMINB CPRE VDD 0 gm_in
+xc2 G2 G2 OUT YS FD2 VBPM PDMIN PDMINB CPREB VDD 0 rgc_cell
+xg3 VIN3 G3_SENSE VBN PDMINB CPRE VDD 0 gm_in
+xc3 G3_SENSE G3_GATE OUT YS FD3 VBPM PDMIN PDMINB CPREB VDD 0 rgc_cell
+xg4 VIN4 G4 VBN PDMINB CPRE VDD 0 gm_in
+xc4 G4 G4 OUT YS FD4 VBPM PDMIN PDMINB CPREB VDD 0 rgc_cell
+xg5 VIN5 G5 VBN PDMINB CPRE VDD 0 gm_in
+xc5 G5 G5 OUT YS FD5 VBPM PDMIN PDMINB CPREB VDD 0 rgc_cell
+xg6 VIN6 G6 VBN PDMINB CPRE VDD 0 gm_in
+xc6 G6 G6 OUT YS FD6 VBPM PDMIN PDMINB CPREB VDD 0 rgc_cell
+xg7 VIN7 G7 VBN PDMINB CPRE VDD 0 gm_in
+xc7 G7 G7 OUT YS FD7 VBPM PDMIN PDMINB CPREB VDD 0 rgc_cell
 xiso OUT VDD 0 isolbox w=40u l=16u
 cwo OUT 0 100f
 cwys YS 0 60f
 
 * REST OF THE MACRO
-xshunt YS OUT VBS VBNC PD 0 shunt
-xbias IBIAS VBP VBN VBNC VBS PD PDB VDD 0 bias
-xpdpre VBP VBN VBNC VBS PD PDB PRE PREB CPRE VDD 0 pd_pre
-xlpd PD_LV PD PDB VDDD_OFF 0 VDDD VDD 0 level_up
-xlpre PRE_LV PRE PREB 0 VDDD_OFF VDDD VDD 0 level_up
-xlcpre CPRE_LV CPRE CPREB 0 VDDD_OFF VDDD VDD 0 level_up
-xvs VDDD VDDD_OFF PD VDD 0 vddd_sense
-xload OUT 0 cap_cmim w=36.5u l=36.5u
-.include $ROOT/bench/include/flags.sp
+xshunt YS OUT VBS VBNC PDMIN 0 shunt
+xcoremax VIN0 VIN1 VIN2 VIN3 VIN4 VIN5 VIN6 VIN7 OUT YSM VBNM VBNC VBP PDMAX PDMAXB CPRE CPREB VDD 0 core_max
+xshuntmax YSM OUT VBR PDMAXB VDD 0 shunt_max
+.include $ROOT/bench/include/periphery.sp
 
 * PROBE
 vprobe G3_GATE G3_SENSE dc 0 ac {voltage_probe}
@@ -64,13 +59,13 @@ foreach level 0.8 1.3 1.8
     alterparam voltage_probe=$probe
     reset
     let j = 0
-    while j < 8
+    while j lt 8
       let value = $level + offsets[(j - 3 + 8) % 8]
       alter vsrc$&j dc = $&value
       let j = j + 1
     end
     op
-    if abs(v(pd)) > 0.1
+    if abs(v(pdmin)) gt 0.1
       echo "loopg: the macro is not awake at the operating point"
       quit 1
     end

@@ -1,4 +1,4 @@
-Witmin mismatch: OUT minus the lowest input on channel 3 at 1.8, 1.3 and 0.8 V, one mismatch sample a run
+Witmin mismatch: OUT minus the lowest input on channel 3 at 1.8, 1.3 and 0.8 V, and minus the highest input on channel 3 at 1.8 and 1.2 V in the maximum mode, one mismatch sample a run
 .include $ROOT/cells/core.spice
 .include $ROOT/cells/witmin.spice
 .include $ROOT/bench/include/fixture.sp
@@ -38,6 +38,33 @@ foreach level 1.8 1.3 0.8
   end
   if $level = 0.8
     echo "err_low_mv = $&error_mv"
+  end
+end
+
+* MAXIMUM MODE
+* The same sample with the minimum array asleep and the maximum array awake. Channel 3 is the
+* highest, the runner-up channel 4 sits 50 mV below it and the rest step down from there.
+let logic_supply = v(vddd)
+alter vpdminlv dc = $&logic_supply
+alter vpdmaxlv dc = 0
+foreach level 1.8 1.2
+  let j = 0
+  while j lt 8
+    let value = $level - offsets[(j - 3 + 8) % 8]
+    alter vsrc$&j dc = $&value
+    let j = j + 1
+  end
+  op
+  if abs(v(xdut.pdmax)) gt 0.1 | abs(v(xdut.pdmin) - v(vdd)) gt 0.1
+    echo "mismatch: the maximum array is not the one awake at the operating point"
+    quit 1
+  end
+  let error_mv = (v(out) - v(vin3))*1000
+  if $level = 1.8
+    echo "max_err_mv = $&error_mv"
+  end
+  if $level = 1.2
+    echo "max_err_low_mv = $&error_mv"
   end
 end
 .endc

@@ -4,6 +4,7 @@ Witmin power-down current: an active row at 1.8 V, then enable drops and the sup
 .include $ROOT/bench/include/fixture.sp
 .include $ROOT/bench/include/clock.sp
 .include $ROOT/bench/include/sequencer.sp
+.include $ROOT/bench/include/minimum.sp
 
 * ENABLE
 * Active from 100 ns to 1 us, then power-down. OUT is left at 1.8 V, the case in which the

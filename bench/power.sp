@@ -4,6 +4,7 @@ Witmin active power: every input at 1.8 V, power of VDD, VDDD and the 10 uA refe
 .include $ROOT/bench/include/fixture.sp
 .include $ROOT/bench/include/clock.sp
 .include $ROOT/bench/include/sequencer.sp
+.include $ROOT/bench/include/minimum.sp
 
 * ENABLE
 ven en_drv 0 pwl(0 0 100n 0 102n {vddd})

@@ -4,6 +4,7 @@ Witmin recovery from inputs outside the range: rows with the lowest input at 0.3
 .include $ROOT/bench/include/fixture.sp
 .include $ROOT/bench/include/clock.sp
 .include $ROOT/bench/include/sequencer.sp
+.include $ROOT/bench/include/minimum.sp
 
 * ROWS
 *   row   enabled          channel 3, the lowest

@@ -1,4 +1,4 @@
-Witmin output resistance: 1 A AC into OUT at 100 kHz and swept from 1 kHz to 100 MHz, lowest input at 0.8, 1.3 and 1.8 V
+Witmin output resistance: 1 A AC into OUT at 100 kHz and swept from 1 kHz to 100 MHz, lowest input at 0.8, 1.3 and 1.8 V, and highest input at 1.2, 1.5 and 1.8 V in the maximum mode
 .include $ROOT/cells/core.spice
 .include $ROOT/cells/witmin.spice
 .include $ROOT/bench/include/fixture.sp
@@ -22,6 +22,7 @@ set wr_singlescale
 set wr_vecnames
 let offsets = vector(8)*0.05
 let ro = vector(3)
+let max_ro = vector(3)
 let n = 0
 foreach level 0.8 1.3 1.8
   let j = 0
@@ -35,6 +36,8 @@ foreach level 0.8 1.3 1.8
     echo "ro: the macro is not awake at the operating point"
     quit 1
   end
+  let logic_supply = v(vddd)
+  set logic_level = "$&logic_supply"
   ac lin 1 100k 100k
   let ro[n] = mag(v(out))
   let n = n + 1
@@ -42,6 +45,7 @@ foreach level 0.8 1.3 1.8
   let zout = mag(v(out))
   wrdata ro_{$level}.data zout
 end
+
 let worst = maximum(ro)
 let ro_low = ro[0]
 let ro_mid = ro[1]
@@ -50,5 +54,32 @@ echo "ro_ohm = $&worst"
 echo "ro_08_ohm = $&ro_low"
 echo "ro_13_ohm = $&ro_mid"
 echo "ro_18_ohm = $&ro_high"
+
+* MAXIMUM MODE
+* Channel 3 is the highest input, with the runner-up 50 mV below it.
+alter vpdminlv dc = $logic_level
+alter vpdmaxlv dc = 0
+let n = 0
+foreach level 1.2 1.5 1.8
+  let j = 0
+  while j lt 8
+    let value = $level - offsets[(j - 3 + 8) % 8]
+    alter vsrc$&j dc = $&value
+    let j = j + 1
+  end
+  op
+  if abs(v(xdut.pdmax)) gt 0.1 | abs(v(xdut.pdmin) - v(vdd)) gt 0.1
+    echo "ro: the maximum array is not the one awake at the operating point"
+    quit 1
+  end
+  ac lin 1 100k 100k
+  let max_ro[n] = mag(v(out))
+  let n = n + 1
+  ac dec 20 1k 100meg
+  let zout = mag(v(out))
+  wrdata ro_max_{$level}.data zout
+end
+let max_worst = maximum(max_ro)
+echo "max_ro_ohm = $&max_worst"
 .endc
 .end

@@ -4,6 +4,7 @@ Witmin row scan: the sequencer wakes the macro for eight rows with power-down be
 .include $ROOT/bench/include/fixture.sp
 .include $ROOT/bench/include/clock.sp
 .include $ROOT/bench/include/sequencer.sp
+.include $ROOT/bench/include/minimum.sp
 
 * ROWS
 * Every 850 ns the macro is enabled for 700 ns. Inputs move in the middle of power-down.

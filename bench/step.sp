@@ -4,6 +4,7 @@ Witmin step settling: 0.4 V steps of the lowest input up and down at 0.8 to 1.2 
 .include $ROOT/bench/include/fixture.sp
 .include $ROOT/bench/include/clock.sp
 .include $ROOT/bench/include/sequencer.sp
+.include $ROOT/bench/include/minimum.sp
 
 * ENABLE
 * Awake from 100 ns to 4.0 us with channel 3 the lowest, powered down to 4.3 us, then awake

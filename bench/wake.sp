@@ -4,6 +4,7 @@ Witmin wake-up: enable to OUT within 4 mV, three rows with power-down between th
 .include $ROOT/bench/include/fixture.sp
 .include $ROOT/bench/include/clock.sp
 .include $ROOT/bench/include/sequencer.sp
+.include $ROOT/bench/include/minimum.sp
 
 * ENABLE
 * Rows start at 100 ns, 1.3 us and 2.5 us and end 900 ns later.

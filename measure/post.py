@@ -93,6 +93,14 @@ def volts(text):
     return seconds(text)
 
 
+def mode_list(text):
+    modes = text.split(",")
+    unknown = [item for item in modes if item not in ("min", "max")]
+    if unknown:
+        raise argparse.ArgumentTypeError(f"mode(s) {', '.join(map(repr, unknown))} are neither min nor max")
+    return modes
+
+
 def channel(text):
     try:
         value = int(text)
@@ -369,23 +377,30 @@ def change(data, options):
     return [("settle_ns", max(settles)), *_numbered("settle", settles, "ns")]
 
 
-def wake(data, options):
-    t, enable, out = data["time"], data["v(en)"], data["v(out)"]
-    if (options.end is None) == (options.segments is None):
-        raise MeasureError("wake needs exactly one of --end and --segments")
-    segments = options.segments or [(t[0], options.end)]
-
+def _enable_starts(t, enable, segments):
+    """The first rise of en in each AFTER:END segment, checked to leave room for the ripple window."""
     rises = crossings(t, enable, LOGIC_THRESHOLD, "rise")
-    settles, ripples = [], []
+    starts = []
     for number, (after, end) in enumerate(segments, 1):
         found = rises[(rises >= after) & (rises < end)]
         if len(found) == 0:
             raise MeasureError(
                 f"segment {number}: en does not rise through {LOGIC_THRESHOLD} V "
                 f"between {after * 1e9:.3f} and {end * 1e9:.3f} ns")
-        start = found[0]
-        if end - RIPPLE_WINDOW < start:
+        if end - RIPPLE_WINDOW < found[0]:
             raise MeasureError(f"segment {number}: ripple window reaches back before the en rise")
+        starts.append(found[0])
+    return starts
+
+
+def wake(data, options):
+    t, enable, out = data["time"], data["v(en)"], data["v(out)"]
+    if (options.end is None) == (options.segments is None):
+        raise MeasureError("wake needs exactly one of --end and --segments")
+    segments = options.segments or [(t[0], options.end)]
+
+    settles, ripples = [], []
+    for start, (_, end) in zip(_enable_starts(t, enable, segments), segments):
         settles.append(1e9 * settle_time(t, out, start, end, SETTLE_TOLERANCE))
         ripples.append(1e3 * ripple_pp(t, out, end, RIPPLE_WINDOW))
 
@@ -393,6 +408,30 @@ def wake(data, options):
     if options.segments is not None:
         figures += _numbered("settle", settles, "ns") + _numbered("ripple", ripples, "mv")
     return figures
+
+
+def mode(data, options):
+    """Wake-up and error of rows in either mode: OUT against the lowest input (min) or the highest (max)."""
+    t, enable, out = data["time"], data["v(en)"], data["v(out)"]
+    if len(options.modes) != len(options.segments):
+        raise MeasureError(f"--modes gives {len(options.modes)} modes for {len(options.segments)} segments")
+    levels = [data[name] for name in INPUTS]
+
+    settles, errors, ripples = [], [], []
+    for start, (_, end), kind in zip(_enable_starts(t, enable, options.segments), options.segments, options.modes):
+        inputs = [sample(t, level, end) for level in levels]
+        selected = min(inputs) if kind == "min" else max(inputs)
+        errors.append(1e3 * (sample(t, out, end) - selected))
+        settles.append(1e9 * settle_time(t, out, start, end, SETTLE_TOLERANCE))
+        ripples.append(1e3 * ripple_pp(t, out, end, RIPPLE_WINDOW))
+
+    figures = [("settle_ns", max(settles)), ("err_abs_max_mv", max(abs(error) for error in errors)),
+               ("ripple_mv", max(ripples))]
+    for kind in ("min", "max"):
+        own = [settle for settle, moved in zip(settles, options.modes) if moved == kind]
+        if own:
+            figures.append((f"{kind}_settle_ns", max(own)))
+    return figures + _numbered("settle", settles, "ns") + _numbered("err", errors, "mv")
 
 
 def _loop_winner(name):
@@ -405,7 +444,8 @@ def loop(files, options):
     datasets = [data for _, data in files]
     margins = [phase_margin(data["frequency"], data["tmag"], data["tphase"]) for data in datasets]
     conditional = [conditional_gains(data["frequency"], data["tmag"], data["tphase"]) for data in datasets]
-    figures = [("pm_deg", min(margin.pm_deg for margin in margins))]
+    figures = [("pm_deg", min(margin.pm_deg for margin in margins)),
+               ("cond_crossings", max(len(gains) for gains in conditional))]
 
     # Gain where the phase passes -180 below crossover: printed only where such a crossing exists,
     # so that a row on it fails once a loop has none and the row no longer fits the loop.
@@ -619,6 +659,10 @@ BENCHES = {
     "wake": (single("wake.data", ("time", "v(en)", "v(out)")), wake, [
         ("--end", dict(type=seconds, help="time of the final value in s")),
         ("--segments", dict(type=segment_list, help="AFTER:END pairs in s, comma separated")),
+    ]),
+    "mode": (single("mode.data", ("time", "v(en)", "v(out)", *INPUTS)), mode, [
+        ("--segments", dict(type=segment_list, required=True, help="AFTER:END pairs in s, one for each row")),
+        ("--modes", dict(type=mode_list, required=True, help="min or max for each segment, comma separated")),
     ]),
     "loop": (loop_files, loop, [
         ("--winners", dict(type=winner_list, help="NAME:CHANNEL pairs that group loop_CHANNEL_LEVEL.data files")),

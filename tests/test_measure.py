@@ -897,6 +897,55 @@ def test_post_wake_rejects(tmp_path):
     failed(post(tmp_path, "wake", "--end", "3e-6"), "outside the data")
 
 
+def mode_case(folder, first_tau, second_tau):
+    # Row 1 (minimum) settles on the lowest input at 0.6 V, row 2 (maximum) on the highest at 1.7 V.
+    t = np.arange(0, 2500 * NS, 0.1 * NS)
+    enable = logic(t, [100 * NS, 1100 * NS, 1500 * NS])
+    inputs = [np.where(t < 1300 * NS, 0.6 + 0.05 * k, 1.7 - 0.05 * k) for k in range(8)]
+    first = exponential(t, 100 * NS, 2.0, 0.6 + 2 * MV, first_tau)
+    second = exponential(t, 1500 * NS, 0.3, 1.7 - 3 * MV, second_tau)
+    out = np.where(t < 1100 * NS, first, np.where(t < 1500 * NS, 0.3, second))
+    write_wave(folder / "mode.data", ["time", "v(en)", "v(out)", *INPUTS], [t, enable, out, *inputs])
+
+
+MODE_OPTIONS = ("--segments", "0:1e-6,1.2e-6:2.4e-6", "--modes", "min,max")
+
+
+@pytest.mark.parametrize("first_tau, second_tau", [(20 * NS, 40 * NS), (40 * NS, 20 * NS)])
+def test_post_mode(tmp_path, first_tau, second_tau):
+    mode_case(tmp_path, first_tau, second_tau)
+    values = figures(post(tmp_path, "mode", *MODE_OPTIONS))
+    assert list(values) == ["settle_ns", "err_abs_max_mv", "ripple_mv", "min_settle_ns", "max_settle_ns",
+                            "settle_1_ns", "settle_2_ns", "err_1_mv", "err_2_mv"]
+    assert values["settle_1_ns"] == pytest.approx(first_tau / NS * math.log(1.398 / 4e-3), abs=0.3)
+    assert values["settle_2_ns"] == pytest.approx(second_tau / NS * math.log(1.397 / 4e-3), abs=0.3)
+    assert values["settle_ns"] == max(values["settle_1_ns"], values["settle_2_ns"])
+    assert values["min_settle_ns"] == values["settle_1_ns"]
+    assert values["max_settle_ns"] == values["settle_2_ns"]
+    assert values["err_1_mv"] == pytest.approx(2.0, abs=1e-3)
+    assert values["err_2_mv"] == pytest.approx(-3.0, abs=1e-3)
+    assert values["err_abs_max_mv"] == pytest.approx(3.0, abs=1e-3)
+
+
+def test_post_mode_picks_the_mode(tmp_path):
+    # Read as two minimum rows, the second row sits 0.35 V above the lowest input.
+    mode_case(tmp_path, 20 * NS, 20 * NS)
+    values = figures(post(tmp_path, "mode", "--segments", "0:1e-6,1.2e-6:2.4e-6", "--modes", "min,min"))
+    assert values["err_2_mv"] == pytest.approx(1.7e3 - 3.0 - 1.35e3, abs=1e-3)
+    assert "max_settle_ns" not in values
+
+
+def test_post_mode_rejects(tmp_path):
+    failed(post(tmp_path, "mode", *MODE_OPTIONS), "mode.data: no such file")
+    mode_case(tmp_path, 20 * NS, 20 * NS)
+    failed(post(tmp_path, "mode", "--segments", "0:1e-6,1.2e-6:2.4e-6", "--modes", "min"), "1 modes for 2 segments")
+    failed(post(tmp_path, "mode", "--segments", "0:1e-6", "--modes", "min,middle"), "neither min nor max")
+    failed(post(tmp_path, "mode", "--segments", "0:1e-6,1.6e-6:2.4e-6", "--modes", "min,max"),
+           "segment 2: en does not rise")
+    (tmp_path / "mode.data").write_text(" time v(en) v(out)\n 0 0 x\n")
+    failed(post(tmp_path, "mode", *MODE_OPTIONS), "mode.data")
+
+
 def write_loop(path, gain, poles):
     mag, phase = loop_gain(gain, poles)
     write_wave(path, ["frequency", "tmag", "tphase"], [FREQ, mag, phase])
@@ -929,13 +978,14 @@ def test_post_loop_conditional(tmp_path):
     assert values["cond_gain_min_db"] == pytest.approx(min(gains), abs=1e-3)
     assert values["cond_crossings_2"] == 0
     assert "cond_gain_2_db" not in values
+    assert values["cond_crossings"] == 2
 
 
 def test_post_loop_single_and_no_crossing(tmp_path):
     write_loop(tmp_path / "loop.data", 1000.0, [1e3, 1e6])
     values = figures(post(tmp_path, "loop"))
-    assert list(values) == ["pm_deg", "pm_1_deg", "fu_1_mhz", "crossings_1", "cond_crossings_1"]
-    assert values["cond_crossings_1"] == 0
+    assert list(values) == ["pm_deg", "cond_crossings", "pm_1_deg", "fu_1_mhz", "crossings_1", "cond_crossings_1"]
+    assert values["cond_crossings_1"] == values["cond_crossings"] == 0
 
     write_loop(tmp_path / "loop.data", 0.5, [1e3, 1e6])
     failed(post(tmp_path, "loop"), "never crosses unity")
@@ -950,7 +1000,7 @@ def test_post_loop_winners(tmp_path, poles, outer, inner):
     for name, pole in zip(names, poles):
         write_loop(tmp_path / name, 1000.0, [1e3, pole])
     values = figures(post(tmp_path, "loop", "--winners", "outer:3,inner:5"))
-    assert list(values)[:3] == ["pm_deg", "pm_outer_deg", "pm_inner_deg"]
+    assert list(values)[:4] == ["pm_deg", "cond_crossings", "pm_outer_deg", "pm_inner_deg"]
     margins = [phase_margin(FREQ, *loop_gain(1000.0, [1e3, pole])).pm_deg for pole in poles]
     for number, margin in enumerate(margins, 1):
         assert values[f"pm_{number}_deg"] == pytest.approx(margin, abs=1e-3)
@@ -971,6 +1021,7 @@ def test_post_loop_winners_conditional(tmp_path):
     assert values["cond_gain_min_db"] == values["cond_gain_inner_db"] == values["cond_gain_2_db"]
     assert "cond_gain_outer_db" not in values
     assert values["cond_crossings_1"] == 0
+    assert values["cond_crossings"] == 2
 
 
 @pytest.mark.parametrize("names, message", [
