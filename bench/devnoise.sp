@@ -1,4 +1,7 @@
 Witmin noise of the kit's devices: one rppd resistor of R3 and R4 and one fully-on power-down switch, each open at one end, against 4kTR at the corner temperature
+* KLU, which the configuration sets for every simulation, breaks .noise: this deck goes back to
+* the SPARSE solver.
+.option sparse
 * RPPD RESISTOR OF R3, R4
 vr rin 0 dc 0 ac 1
 xr rin ra 0 rppd w=2u l=240u

@@ -1,4 +1,7 @@
 Witmin output noise: .noise at OUT from 1 kHz to 100 MHz and the closed-loop bandwidth, lowest input at 0.8, 1.3 and 1.8 V
+* KLU, which the configuration sets for every simulation, breaks .noise: this deck goes back to
+* the SPARSE solver.
+.option sparse
 .include $ROOT/cells/core.spice
 .include $ROOT/cells/witmin.spice
 .include $ROOT/bench/include/fixture.sp
