@@ -200,7 +200,7 @@ def scan_chunk(folder, header, parameters, temperature, rows, seed, first, setti
     folder.mkdir(parents=True, exist_ok=True)
     drawn = [random_row(seed, first + n) for n in range(rows)]
     (folder / "rows.sp").write_text(model.sources([values for _, _, values in drawn], ROW_TIME))
-    (folder / "model_card.sp").write_text(model.model_card(parameters))
+    (folder / "model_card.sp").write_text(model.model_card({"mode": model.MINIMUM, **parameters}))
     model.simulate(model.deck("scan_model.sp", folder, header), temperature, settings)
 
     # The waveform is dropped once read, because the ten runs would leave 150 MB in build/.

@@ -4,6 +4,7 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -14,19 +15,23 @@ from .transient import crossings, ripple_pp, sample
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "bench" / "model"
-CELLS = ("core", "shunt", "bias", "pd_pre", "level_up", "vddd_sense")
+CELLS = ("core", "shunt", "bias", "pd_pre", "level_up", "vddd_sense", "core_max", "shunt_max", "bias_max", "ib_gate")
 CHANNELS = 8
+MINIMUM, MAXIMUM = 0, 1          # the model's mode parameter
 
 # OFFSET, POLE AND SLEW
 LEVELS = (0.8, 1.3, 1.8)         # V, the operating points of blocks.sp, in its order
 STEP_EDGES = (50e-9, 450e-9)     # rising and falling 1 V step of channel 3 in blocks.sp
 STEP_END = 850e-9
+MAX_LEVELS = (1.2, 1.5, 1.8)     # V, the same for blocks_max.sp
+MAX_STEP_EDGES = (50e-9, 300e-9) # 0.6 V steps, each settled within 150 ns at tt and at slow
+MAX_STEP_END = 550e-9
 STEP_LEAD = 5e-9                 # levels before and after a step are read this far ahead of the next edge
 MIN_STEP = 0.5                   # V that OUT must move on a step
 
 # ROW SCAN
-RUNNER_UP = 0.05                 # V above the lowest input
-SPACING = 0.05                   # V between the other inputs, above the runner-up
+RUNNER_UP = 0.05                 # V from the winning input, above it in the minimum mode and below in the maximum mode
+SPACING = 0.05                   # V between the other inputs, beyond the runner-up
 ROW_TIME = 700e-9                # a channel that lost the row before takes hundreds of ns to win while awake
 ROW_EDGE = 2e-9
 SAMPLE_LEAD = 10e-9              # sample point ahead of the row end
@@ -46,6 +51,46 @@ ROWS = (
     (4, 1.20, 7),
 )
 
+# The same in the maximum mode: highest channel, its level and the runner-up channel. Each row
+# settles within 0.2 mV in 470 ns at tt and at slow. Time steps of up to 5 ns instead of 1 ns halve
+# the run and move settled OUT by less than 3 uV at both corners.
+MAX_ROW_TIME = 500e-9
+MAX_SCAN_STEP = 5e-9
+MAX_ROWS = (
+    (5, 1.20, 2),
+    (2, 1.80, 7),
+    (7, 1.40, 5),
+    (0, 1.65, 3),
+    (3, 1.25, 6),
+    (6, 1.50, 1),
+    (1, 1.35, 4),
+    (4, 1.70, 0),
+)
+
+
+# MODES
+class Mode(NamedTuple):
+    number: int                  # the model's mode parameter
+    name: str
+    prefix: str                  # of the model's parameters and of the figures
+    folder: str                  # of the runs, under SIGNOFF_DIR
+    blocks: str                  # decks in bench/model
+    scan: str
+    levels: tuple
+    edges: tuple
+    end: float
+    rows: tuple
+    row_time: float
+    max_step: float              # of the row scans
+
+
+MODES = (
+    Mode(MINIMUM, "minimum-mode", "", "", "blocks.sp", "scan.sp",
+         LEVELS, STEP_EDGES, STEP_END, ROWS, ROW_TIME, 1e-9),
+    Mode(MAXIMUM, "maximum-mode", "max_", "maximum", "blocks_max.sp", "scan_max.sp",
+         MAX_LEVELS, MAX_STEP_EDGES, MAX_STEP_END, MAX_ROWS, MAX_ROW_TIME, MAX_SCAN_STEP),
+)
+
 # ngspice goes on after these, with a result that means nothing.
 SPICE_FAULT = re.compile(
     r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|warning from checkvalid|"
@@ -55,18 +100,22 @@ SPICE_FAULT = re.compile(
 
 # ROWS
 
-def row_levels(rows):
-    """The eight input levels of each row: the runner-up 50 mV above the lowest, the rest 50 mV apart above it."""
+def row_levels(rows, mode=MINIMUM):
+    """The eight input levels of each row: the runner-up 50 mV beyond the winner, the rest 50 mV apart
+    beyond it, above in the minimum mode and below in the maximum mode."""
+    if mode not in (MINIMUM, MAXIMUM):
+        raise MeasureError(f"mode {mode!r} is neither {MINIMUM} (minimum) nor {MAXIMUM} (maximum)")
+    direction = 1 if mode == MINIMUM else -1
     table = []
-    for row, (lowest, level, runner_up) in enumerate(rows, 1):
-        if lowest == runner_up or not (0 <= lowest < CHANNELS and 0 <= runner_up < CHANNELS):
-            raise MeasureError(f"row {row}: channels {lowest} and {runner_up} are not two of 0 to {CHANNELS - 1}")
+    for row, (winner, level, runner_up) in enumerate(rows, 1):
+        if winner == runner_up or not (0 <= winner < CHANNELS and 0 <= runner_up < CHANNELS):
+            raise MeasureError(f"row {row}: channels {winner} and {runner_up} are not two of 0 to {CHANNELS - 1}")
         values = [None] * CHANNELS
-        values[lowest] = level
-        values[runner_up] = level + RUNNER_UP
+        values[winner] = level
+        values[runner_up] = level + direction * RUNNER_UP
         others = [channel for channel in range(CHANNELS) if values[channel] is None]
         for rank, channel in enumerate(others, 1):
-            values[channel] = level + RUNNER_UP + rank * SPACING
+            values[channel] = level + direction * RUNNER_UP + direction * rank * SPACING
         table.append(values)
     return table
 
@@ -77,12 +126,15 @@ def _pwl(points):
     return "\n+ ".join(lines)
 
 
-def sources(table, row_time):
+def sources(table, row_time, max_step=1e-9):
     """PWL sources src0 to src7 that hold each row for row_time, and a .tran that spans the rows."""
     if not table:
         raise MeasureError("no rows")
     if row_time <= 10 * ROW_EDGE:
         raise MeasureError(f"rows of {row_time * 1e9:g} ns are too short")
+    if not 0 < max_step <= STEADY_WINDOW / 10:
+        raise MeasureError(f"a time step of up to {max_step * 1e9:g} ns: the {STEADY_WINDOW * 1e9:g} ns window "
+                           "before each sample point needs ten steps or more")
     lines = []
     for channel in range(CHANNELS):
         points = [(0.0, table[0][channel])]
@@ -90,7 +142,7 @@ def sources(table, row_time):
             start = row * row_time
             points += [(start, table[row - 1][channel]), (start + ROW_EDGE, table[row][channel])]
         lines.append(f"vsrc{channel} src{channel} 0 pwl(\n+ {_pwl(points)})")
-    lines.append(f".tran 0.5n {len(table) * row_time * 1e9:.9g}n 0 1n")
+    lines.append(f".tran 0.5n {len(table) * row_time * 1e9:.9g}n 0 {max_step * 1e9:.9g}n")
     return "\n".join(lines) + "\n"
 
 
@@ -184,13 +236,13 @@ def log_values(text, names):
 
 # FIT
 
-def fit(offsets, taus, resistances, rise, fall):
-    """Model parameters in SI units from the block figures."""
+def fit(offsets, taus, resistances, rise, fall, prefix=""):
+    """Model parameters in SI units from the block figures, their names led by prefix ("max_" in the maximum mode)."""
     if len(offsets) != len(LEVELS) or len(taus) != len(LEVELS) or len(resistances) != len(LEVELS):
         raise MeasureError(f"offset, pole and Ro are needed at each of {len(LEVELS)} levels")
     if not (rise > 0 and fall < 0):
         raise MeasureError(f"rise {rise:g} V/s must be positive and fall {fall:g} V/s negative")
-    return {
+    parameters = {
         "offset_low": offsets[0],
         "offset_mid": offsets[1],
         "offset_high": offsets[2],
@@ -199,6 +251,7 @@ def fit(offsets, taus, resistances, rise, fall):
         "tau": max(taus),             # the slowest of the three levels
         "ro": max(resistances),
     }
+    return {prefix + name: value for name, value in parameters.items()}
 
 
 def model_card(parameters):
@@ -206,18 +259,19 @@ def model_card(parameters):
     return f".model witmin_fit witmin {text}\n"
 
 
-def figures(parameters):
-    offsets = [parameters[name] for name in ("offset_low", "offset_mid", "offset_high")]
-    return [
+def figures(parameters, prefix=""):
+    offsets = [parameters[prefix + name] for name in ("offset_low", "offset_mid", "offset_high")]
+    values = [
         ("offset_low_mv", 1e3 * offsets[0]),
         ("offset_mid_mv", 1e3 * offsets[1]),
         ("offset_high_mv", 1e3 * offsets[2]),
         ("offset_abs_max_mv", 1e3 * max(abs(offset) for offset in offsets)),
-        ("rise_v_per_us", 1e-6 * parameters["rise"]),
-        ("fall_v_per_us", 1e-6 * parameters["fall"]),
-        ("tau_ns", 1e9 * parameters["tau"]),
-        ("ro_ohm", parameters["ro"]),
+        ("rise_v_per_us", 1e-6 * parameters[prefix + "rise"]),
+        ("fall_v_per_us", 1e-6 * parameters[prefix + "fall"]),
+        ("tau_ns", 1e9 * parameters[prefix + "tau"]),
+        ("ro_ohm", parameters[prefix + "ro"]),
     ]
+    return [(prefix + name, value) for name, value in values]
 
 
 def agreement(model, transistors):
@@ -287,6 +341,37 @@ def check_inputs(header, netlist, process, temperature):
         raise MeasureError(f"{netlist}: no sg13_hv transistors")
 
 
+def block_parameters(mode, folder, text):
+    """Model parameters of one mode from the log of its blocks deck and the files that the deck wrote into folder."""
+    count = len(mode.levels)
+    offsets = log_values(text, [f"offset_{n}" for n in range(count)])
+    resistances = log_values(text, [f"ro_{n}" for n in range(count)])
+    taus = []
+    for n in range(count):
+        data = waves.read(folder / f"pole_{n}")
+        taus.append(pole_tau(data["frequency"], data["mag(v(out))"]))
+    data = waves.read(folder / "slew.data")
+    t, out = data["time"], data["v(out)"]
+    rise = slew(t, out, mode.edges[0] - STEP_LEAD, mode.edges[1] - STEP_LEAD, "rise")
+    fall = slew(t, out, mode.edges[1] - STEP_LEAD, mode.end, "fall")
+    return fit(offsets, taus, resistances, rise, fall, mode.prefix)
+
+
+def compare(mode, folder, header, netlist, temperature, parameters):
+    """The model with the fitted parameters and the transistors on the mode's row scan: the largest
+    difference of settled OUT and each row's."""
+    (folder / "rows.sp").write_text(sources(row_levels(mode.rows, mode.number), mode.row_time, mode.max_step))
+    (folder / "model_card.sp").write_text(model_card({"mode": mode.number, **parameters}))
+    simulate(deck(mode.scan, folder, header, netlist), temperature)
+    simulate(deck("scan_model.sp", folder, header), temperature)
+    results = {}
+    for name, what in (("scan.data", "transistor"), ("scan_model.data", "model")):
+        data = waves.read(folder / name)
+        samples = row_samples(data["time"], data["v(out)"], mode.row_time, len(mode.rows))
+        results[what] = settled(samples, f"{mode.name} {what}")
+    return agreement(results["model"], results["transistor"])
+
+
 def _environment(name):
     value = os.environ.get(name, "")
     if not value:
@@ -308,37 +393,19 @@ def run():
             raise MeasureError(f"{path} does not exist")
     check_inputs(header, netlist, process, temperature)
 
-    # BLOCKS
-    text = simulate(deck("blocks.sp", folder, header, netlist), temperature)
-    count = len(LEVELS)
-    offsets = log_values(text, [f"offset_{n}" for n in range(count)])
-    resistances = log_values(text, [f"ro_{n}" for n in range(count)])
-    taus = []
-    for n in range(count):
-        data = waves.read(folder / f"pole_{n}")
-        taus.append(pole_tau(data["frequency"], data["mag(v(out))"]))
-    data = waves.read(folder / "slew.data")
-    t, out = data["time"], data["v(out)"]
-    rise = slew(t, out, STEP_EDGES[0] - STEP_LEAD, STEP_EDGES[1] - STEP_LEAD, "rise")
-    fall = slew(t, out, STEP_EDGES[1] - STEP_LEAD, STEP_END, "fall")
-    parameters = fit(offsets, taus, resistances, rise, fall)
-
-    # ROW SCAN
-    (folder / "rows.sp").write_text(sources(row_levels(ROWS), ROW_TIME))
-    (folder / "model_card.sp").write_text(model_card(parameters))
-    simulate(deck("scan.sp", folder, header, netlist), temperature)
-    simulate(deck("scan_model.sp", folder, header), temperature)
-    results = {}
-    for name, what in (("scan.data", "transistor"), ("scan_model.data", "model")):
-        data = waves.read(folder / name)
-        results[what] = settled(row_samples(data["time"], data["v(out)"], ROW_TIME, len(ROWS)), what)
-    largest, differences = agreement(results["model"], results["transistor"])
-
-    return [
-        ("diff_mv", 1e3 * largest),
-        *[(f"diff_{row}_mv", 1e3 * value) for row, value in enumerate(differences, 1)],
-        *figures(parameters),
-    ]
+    printed = []
+    for mode in MODES:
+        where = folder / mode.folder
+        where.mkdir(exist_ok=True)
+        text = simulate(deck(mode.blocks, where, header, netlist), temperature)
+        parameters = block_parameters(mode, where, text)
+        largest, differences = compare(mode, where, header, netlist, temperature, parameters)
+        printed += [
+            (f"{mode.prefix}diff_mv", 1e3 * largest),
+            *[(f"{mode.prefix}diff_{row}_mv", 1e3 * value) for row, value in enumerate(differences, 1)],
+            *figures(parameters, mode.prefix),
+        ]
+    return printed
 
 
 def main():

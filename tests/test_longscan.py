@@ -61,6 +61,11 @@ def test_bench_parameters():
                                         "rise": 25e6, "fall": 16e6, "tau": 26e-9, "ro": 0.4})
 
 
+def test_bench_parameters_leave_the_maximum_mode():
+    printed = PRINTED + "max_diff_mv = 1.1\nmax_offset_low_mv = 3.8\nmax_rise_v_per_us = 16\nmax_tau_ns = 16\nmax_ro_ohm = 0.67\n"
+    assert longscan.bench_parameters(printed) == longscan.bench_parameters(PRINTED)
+
+
 @pytest.mark.parametrize("change, message", [
     (("tau_ns = 26\n", ""), "no tau_ns"),
     (("ro_ohm = 0.4", "ro_ohm = abc"), "not a number"),

@@ -124,13 +124,15 @@ The run fails with exit code 1 and prints no figure for a missing file, JSON or 
 
 ## Model bench
 
-`python3 -m measure.model` is the command of the bench `model`. It runs once a corner, from the repository root, and writes its decks, logs and waveforms into `SIGNOFF_DIR`. It first checks that `SIGNOFF_HEADER` loads the corner's sg13_hv models at the corner's temperature and that `SIGNOFF_NETLIST` holds every block of the macro as transistors. Then it runs three decks of `bench/model` with ngspice:
+`python3 -m measure.model` is the command of the bench `model`. It runs once a corner, from the repository root, and writes its decks, logs and waveforms into `SIGNOFF_DIR`, those of the maximum mode into its subfolder `maximum`. It first checks that `SIGNOFF_HEADER` loads the corner's sg13_hv models at the corner's temperature and that `SIGNOFF_NETLIST` holds every block of both arrays as transistors. Then it runs three decks of `bench/model` with ngspice in each mode, the minimum mode first:
 
 | Deck | Runs | Gives |
 | --- | --- | --- |
-| `blocks.sp` | channel 3 the lowest at 0.8, 1.3 and 1.8 V with the runner-up 50 mV above: operating point, AC from its source, AC current into OUT; then 1 V steps between 0.8 and 1.8 V | the model parameters |
+| `blocks.sp` | channel 3 the lowest at 0.8, 1.3 and 1.8 V with the runner-up 50 mV above: operating point, AC from its source, AC current into OUT; then 1 V steps between 0.8 and 1.8 V | the minimum mode's parameters |
 | `scan.sp` | eight rows of 700 ns with the macro held awake, each channel the lowest once | OUT of the transistors |
-| `scan_model.sp` | the same rows on `model/witmin.va` with the fitted parameters | OUT of the model |
+| `blocks_max.sp` | the maximum array awake, channel 3 the highest at 1.2, 1.5 and 1.8 V with the runner-up 50 mV below: AC from its source, whose operating point gives the offset, AC current into OUT; then 0.6 V steps between 1.2 and 1.8 V | the maximum mode's parameters |
+| `scan_max.sp` | eight rows of 500 ns with the maximum array held awake, each channel the highest once at 1.2 to 1.8 V, time steps of up to 5 ns | OUT of the transistors |
+| `scan_model.sp` | the rows of the mode on `model/witmin.va`, with `mode` and the fitted parameters in its card | OUT of the model |
 
 | Parameter | Figure | Taken as |
 | --- | --- | --- |
@@ -138,8 +140,11 @@ The run fails with exit code 1 and prints no figure for a missing file, JSON or 
 | `rise`, `fall` | `rise_v_per_us`, `fall_v_per_us` | slope of OUT between 20 % and 80 % of the 1 V step |
 | `tau` | `tau_ns` | 1/(2 pi f) at the -3 dB point of OUT over the winning source, interpolated in log frequency, slowest of the three levels |
 | `ro` | `ro_ohm` | \|Zout\| at 100 kHz, largest of the three levels |
+| `max_offset_low`, `max_offset_mid`, `max_offset_high` | `max_offset_low_mv`, `max_offset_mid_mv`, `max_offset_high_mv` | OUT minus the highest input at 1.2, 1.5 and 1.8 V |
+| `max_rise`, `max_fall` | `max_rise_v_per_us`, `max_fall_v_per_us` | slope of OUT between 20 % and 80 % of the 0.6 V step |
+| `max_tau`, `max_ro` | `max_tau_ns`, `max_ro_ohm` | as `tau` and `ro`, in the maximum mode |
 
-Both scans are sampled 10 ns before each row ends. OUT must then vary by at most 2 mV peak to peak over the 100 ns before the sample point, in both runs, or the bench fails. `diff_mv` is the largest |model - transistors| over the rows, `diff_N_mv` the signed difference of row N, and `offset_abs_max_mv` the largest fitted offset magnitude. Any ngspice error, analysis at another temperature, missing or repeated value fails the bench with exit code 1 and no figures.
+Both scans of a mode are sampled 10 ns before each row ends. OUT must then vary by at most 2 mV peak to peak over the 100 ns before the sample point, in both runs, or the bench fails. `diff_mv` is the largest |model - transistors| over the rows, `diff_N_mv` the signed difference of row N, and `offset_abs_max_mv` the largest fitted offset magnitude. The maximum mode prints the same figures with the prefix `max_` (`max_diff_mv`, `max_diff_N_mv`, `max_offset_abs_max_mv` and so on) after those of the minimum mode. Any ngspice error, analysis at another temperature, missing or repeated value fails the bench with exit code 1 and no figures.
 
 ## Long row scan
 
