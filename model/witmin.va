@@ -70,8 +70,8 @@ module witmin(VIN0, VIN1, VIN2, VIN3, VIN4, VIN5, VIN6, VIN7, OUT, VSS);
 
             // OFFSET
             // quadratic through the three fitted points, 0.3 V apart
-            offset = max_offset_mid + 0.5 * (max_offset_high - max_offset_low) * (level - 1.5) / 0.3
-                   + 0.5 * (max_offset_high - 2.0 * max_offset_mid + max_offset_low) * (level - 1.5) * (level - 1.5) / 0.09;
+            offset = max_offset_mid + (max_offset_high - max_offset_low) * (level - 1.5) / 0.6
+                   + (max_offset_high - 2.0 * max_offset_mid + max_offset_low) * (level - 1.5) * (level - 1.5) / 0.18;
 
             up = max_rise;
             down = max_fall;
