@@ -7,21 +7,17 @@ Witmin winner flags: FLAG levels and follower currents against the flag threshol
 * INPUTS
 * Set in the control block: channel 3 lowest, channel 4 the runner-up 50 mV above, the rest
 * further up, or all eight equal.
-vsrc0 src0 0 1.3
-vsrc1 src1 0 1.3
-vsrc2 src2 0 1.3
-vsrc3 src3 0 1.3
-vsrc4 src4 0 1.3
-vsrc5 src5 0 1.3
-vsrc6 src6 0 1.3
-vsrc7 src7 0 1.3
+.include $ROOT/bench/include/levels.sp
 
 .control
 * The flag devices are schematic on every run, so their currents are read by name. The
 * threshold is four reference currents, read from the winner's flag, where the reference
 * is in saturation. The copies and the two branches of flag_bias carry all that the flags
 * add to the supply current. A FLAG counts as high from 70 % of VDDD and as low up to 30 %,
-* and a level in between is wrong either way.
+* and a level in between is wrong either way. Each level is the last point of a sweep from 0.7 V
+* in steps of 0.1 V, which converges from the point before; the operating point alone did not
+* converge at slow with the eight inputs tied at 1.3 V. The device currents are those of the
+* last point.
 let levels = vector(3)
 let levels[0] = 0.8
 let levels[1] = 1.3
@@ -41,25 +37,30 @@ while n lt 3
   * ONE WINNER
   let j = 0
   while j lt 8
-    let value = level + offsets[(j - 3 + 8) % 8]
-    alter vsrc$&j dc = $&value
+    let value = offsets[(j - 3 + 8) % 8]
+    alter voff$&j dc = $&value
     let j = j + 1
   end
-  op
-  if abs(v(xdut.pd)) gt 0.1
+  dc vlevel 0.7 $&level 0.1
+  let last = length(v(common)) - 1
+  if abs(v(common)[last] - level) gt 1e-6
+    echo "flags: the sweep ended away from the level"
+    quit 1
+  end
+  if maximum(abs(v(xdut.pd))) gt 0.1
     echo "flags: the macro is not awake at the operating point"
     quit 1
   end
-  let supply = v(vddd)
+  let supply = v(vddd)[last]
   if supply lt 0.5
     echo "flags: VDDD is $&supply V at the operating point"
     quit 1
   end
-  if v(flag3) lt 0.7*supply
+  if v(flag3)[last] lt 0.7*supply
     let flag_errors = flag_errors + 1
   end
   foreach k 0 1 2 4 5 6 7
-    let flag_level = v(flag{$k})
+    let flag_level = v(flag{$k})[last]
     if flag_level gt 0.3*supply
       let flag_errors = flag_errors + 1
     end
@@ -84,18 +85,23 @@ while n lt 3
   * ALL EIGHT TIED
   let j = 0
   while j lt 8
-    alter vsrc$&j dc = $&level
+    alter voff$&j dc = 0
     let j = j + 1
   end
-  op
-  if abs(v(xdut.pd)) gt 0.1
+  dc vlevel 0.7 $&level 0.1
+  let last = length(v(common)) - 1
+  if abs(v(common)[last] - level) gt 1e-6
+    echo "flags: the sweep ended away from the level"
+    quit 1
+  end
+  if maximum(abs(v(xdut.pd))) gt 0.1
     echo "flags: the macro is not awake at the operating point"
     quit 1
   end
-  let supply = v(vddd)
+  let supply = v(vddd)[last]
   let smallest = 1
   foreach k 0 1 2 3 4 5 6 7
-    let flag_level = v(flag{$k})
+    let flag_level = v(flag{$k})[last]
     if flag_level lt 0.7*supply
       let flag_errors = flag_errors + 1
     end
