@@ -84,7 +84,7 @@ m2-vgs: layout model
 # A missed row still leaves its curves, so the exit of signoff sim is not checked here, and
 # doc/plots.py fails on any run that left no data.
 FIGURES := $(BUILD)/fig
-CURVES_AT_CORNERS := loop step wake ro roconv range
+CURVES_AT_CORNERS := loop step wake ro roconv range maxstep mode maxrange
 CURVES_AT_TYPICAL := accuracy
 
 plots: rtl layout model

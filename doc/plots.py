@@ -32,6 +32,11 @@ STEP_INNER_DELAY = 4200e-9
 STEP_LABELS = ("0.8 to 1.2 V", "1.2 to 0.8 V", "1.4 to 1.8 V", "1.8 to 1.4 V")
 SETTLE_WINDOW = 590e-9
 
+# Step edges of bench/maxstep.sp, in s, and the rows of bench/mode.sp as (start, mode, winner).
+MAX_STEP_EDGES = (1000e-9, 1600e-9, 2800e-9, 3400e-9)
+MAX_STEP_LABELS = ("1.2 to 1.6 V", "1.6 to 1.2 V", "1.4 to 1.8 V", "1.8 to 1.4 V")
+MODE_ROWS = ((100e-9, "minimum", 2), (1300e-9, "maximum", 5), (2500e-9, "maximum", 2), (3700e-9, "minimum", 5))
+
 
 class PlotError(Exception):
     pass
@@ -266,6 +271,77 @@ def output_resistance():
     save(fig, "ro.png")
 
 
+def max_step():
+    fig, axes = figure(1, 4, sharey=True)
+    for corner in CORNERS:
+        data = read("maxstep", corner, "step.data")
+        t, out = data["time"], data["v(out)"]
+        for axis, edge in zip(axes, MAX_STEP_EDGES):
+            final = np.interp(edge + SETTLE_WINDOW, t, out)
+            window = (t >= edge - 20e-9) & (t <= edge + 250e-9)
+            axis.plot((t[window] - edge) * 1e9, (out[window] - final) * 1e3, color=COLOURS[corner],
+                      linewidth=0.9, label=corner)
+    for axis, label in zip(axes, MAX_STEP_LABELS):
+        axis.axhspan(-4, 4, color="grey", alpha=0.15, linewidth=0)
+        axis.set_ylim(-20, 20)
+        axis.set_title(label, fontsize=8)
+        axis.set_xlabel("ns after the edge", fontsize=7)
+        axis.grid(alpha=0.3)
+        axis.tick_params(labelsize=7)
+    axes[0].set_ylabel("OUT - final (mV)", fontsize=8)
+    axes[0].legend(fontsize=7, loc="lower right")
+    fig.suptitle("Maximum mode: 0.4 V steps of the highest input into 2 pF, channel 3, 4 mV band shaded", fontsize=9)
+    note(fig, view("maxstep", "tt"), ("maxstep", "tt,slow,fast"))
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    save(fig, "max_step.png")
+
+
+def mode_wake():
+    fig, axis = figure()
+    for corner in CORNERS:
+        data = read("mode", corner, "mode.data")
+        axis.plot(data["time"] * 1e9, data["v(out)"], color=COLOURS[corner], linewidth=0.9, label=f"OUT, {corner}")
+    typical = read("mode", "tt", "mode.data")
+    axis.plot(typical["time"] * 1e9, typical["v(en)"], color="black", linewidth=0.7, label="en, tt")
+    for start, mode, winner in MODE_ROWS:
+        axis.text(start * 1e9 + 20, 2.15, f"{mode}, channel {winner}", fontsize=6.5)
+    axis.set_xlabel("time (ns)", fontsize=8)
+    axis.set_ylabel("V", fontsize=8)
+    axis.set_title("Mode change: rows in the minimum, maximum, maximum and minimum mode", fontsize=9)
+    axis.legend(fontsize=6.5, loc="lower center", ncol=4)
+    axis.set_ylim(-0.35, 2.3)
+    axis.grid(alpha=0.3)
+    axis.tick_params(labelsize=7)
+    note(fig, view("mode", "tt"), ("mode", "tt,slow,fast"))
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    save(fig, "mode.png")
+
+
+def max_accuracy():
+    fig, axis = figure()
+    for corner in CORNERS:
+        sweep = read("maxrange", corner, "range.data")
+        level = sweep["v-sweep"]
+        inside = (level >= 0.9) & (level <= 2.1)
+        axis.plot(level[inside], (sweep["v(out)"] - sweep["v(vin3)"])[inside] * 1e3, color=COLOURS[corner],
+                  linewidth=0.9, label=f"channel 3 swept, {corner} (maxrange bench)")
+    points = read("accuracy", "tt", "max_accuracy_points.data")
+    axis.plot(points["level"], points["error_mv"], "o", color="black", markersize=3,
+              label="every channel as the highest, tt (accuracy bench)")
+    axis.axvspan(1.2, 1.8, color="grey", alpha=0.1, linewidth=0)
+    axis.axhspan(-30, 30, color="grey", alpha=0.08, linewidth=0)
+    axis.set_ylim(-60, 60)
+    axis.set_xlabel("highest input (V), runner-up 50 mV below", fontsize=8)
+    axis.set_ylabel("OUT - highest input (mV)", fontsize=8)
+    axis.set_title("Maximum mode: static error against level", fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    axis.tick_params(labelsize=7)
+    note(fig, view("maxrange", "tt"), ("accuracy", "tt"), ("maxrange", "tt,slow,fast"))
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
+    save(fig, "max_accuracy.png")
+
+
 def long_scan():
     if not LONGSCAN.is_file():
         print(f"plots: {LONGSCAN.relative_to(ROOT)} is missing, so the long-scan histogram is not drawn")
@@ -295,10 +371,20 @@ def long_scan():
     save(fig, "longscan.png")
 
 
-def main():
+CURVES = (loop, step, wake, accuracy, range_ends, mismatch, output_resistance, long_scan, max_step, mode_wake,
+          max_accuracy)
+
+
+def main(names):
+    """Draws every curve, or only those named on the command line."""
+    known = {draw.__name__: draw for draw in CURVES}
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        print(f"plots: no curve {', '.join(unknown)}; known: {', '.join(known)}", file=sys.stderr)
+        return 2
     IMAGES.mkdir(parents=True, exist_ok=True)
     try:
-        for draw in (loop, step, wake, accuracy, range_ends, mismatch, output_resistance, long_scan):
+        for draw in [known[name] for name in names] or CURVES:
             draw()
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
@@ -307,4 +393,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
