@@ -11,11 +11,14 @@ Witmin accuracy: OUT minus the lowest input at 0.8, 1.3 and 1.8 V, each channel 
 * The three levels are read from a sweep in steps of 0.1 V, where each point converges from the
 * one before. In the minimum mode the lowest input is channel k, the runner-up k+1 sits 50 mV
 * above it and the rest further up. In the maximum mode the highest input is channel k, the runner-up sits
-* 50 mV below it and the rest further down.
+* 50 mV below it and the rest further down. max_x_low_v and max_x_high_v give the lowest and
+* highest X of the maximum array's winner over its levels and channels, which its M2 and IB must
+* keep between them; the extracted minimum core has no schematic name for X.
 let offsets = vector(8)*0.05
 let errors = vector(24)
 let levels = vector(24)
 let channels = vector(24)
+let windows = vector(24)
 foreach mode 0 1
   if $mode = 0
     set sweep = "0.8 1.8 0.1"
@@ -47,6 +50,11 @@ foreach mode 0 1
       quit 1
     end
     let error = v(out) - v(vin$&k)
+    if $mode = 1
+      let window = v(xdut.xcoremax.xc$&k.x)
+    else
+      let window = 0*v(common)
+    end
     let common = v(common)
     let supply = v(vddd)
     let logic_supply = supply[0]
@@ -56,6 +64,7 @@ foreach mode 0 1
       let errors[point] = error[n*$stride]
       let levels[point] = common[n*$stride]
       let channels[point] = k
+      let windows[point] = window[n*$stride]
       let point = point + 1
       let n = n + 1
     end
@@ -69,6 +78,12 @@ foreach mode 0 1
   echo "{$prefix}err_abs_max_mv = $&worst_mv"
   echo "{$prefix}err_max_mv = $&highest_mv"
   echo "{$prefix}err_min_mv = $&lowest_mv"
+  if $mode = 1
+    let x_low = minimum(windows)
+    let x_high = maximum(windows)
+    echo "max_x_low_v = $&x_low"
+    echo "max_x_high_v = $&x_high"
+  end
 
   * POINTS FOR THE DATASHEET
   setplot new
