@@ -1,4 +1,4 @@
-Witmin outside the input range in the maximum mode: the highest input swept from 0.3 to 2.4 V with the others 50 to 350 mV below it
+Witmin outside the input range in the maximum mode: the highest input swept from 0.3 to 3.0 V with the others 50 to 350 mV below it
 .include $ROOT/cells/core.spice
 .include $ROOT/cells/witmin.spice
 .include $ROOT/bench/include/fixture.sp
@@ -20,7 +20,7 @@ vsrc2 src2 src3 -0.35
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vin3) v(xdut.pd) v(xdut.pdmax)
-dc vsrc3 0.3 2.4 10m
+dc vsrc3 0.3 3.0 10m
 if maximum(abs(v(xdut.pd))) > 0.1 | maximum(abs(v(xdut.pdmax))) > 0.1
   echo "maxrange: the maximum array is not awake over the sweep"
   quit 1
