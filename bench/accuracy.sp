@@ -51,7 +51,8 @@ foreach mode 0 1
     end
     let error = v(out) - v(vin$&k)
     if $mode = 1
-      let window = v(xdut.xcoremax.xc$&k.x)
+      set channel = "$&k"
+      let window = v(xdut.xcoremax.xc{$channel}.x)
     else
       let window = 0*v(common)
     end

@@ -16,6 +16,13 @@ PD_LV, PRE_LV, CPRE_LV (1.2 V) --> level_up --> PD/PDB, PRE/PREB, CPRE/CPREB
 vddd_sense forces PD high and both precharges low while VDDD is absent
 flag[k]: diode in the follower drain of channel k, a quarter copy against 1/48 of the sink (gate line VBF
          from flag_bias, a mirrored copy of VBS) --> FLAG[k] (1.2 V) --> witmin_ctrl: win, valid, multi
+
+maximum array (mode = 1), the complement on the same VIN[k] and OUT:
+VIN[k] --> gm_in_max: M4p + R4 to VDD --Ii--> NMOS mirror --> G[k] --> rgc_cell_max: M2p (n-well on OUT),
+           IB sink on X, PMOS follower from X[k] --> YSM (minimum-OR) --RL--> M1p from VDD --> OUT
+bias_max: level-shift current (VDD - VREF)/R, R matched to RL, so the winner's X is referred to VSS
+ib_gate: VBP reaches the minimum array and VBN the maximum array only while that array is awake
+mode --> witmin_ctrl --> pd_min, pd_max --> PDMIN_LV, PDMAX_LV (1.2 V) --> level_up --> one array awake
 ```
 
 In channel k, M4 and R4 turn VIN[k] into a current Ii that the M6/M5 mirror puts into G[k]. M3 with R3, a copy of M4 with R4, sinks Ii from G[k] at the level where OUT equals VIN[k]. M2 is the regulated cascode between X[k] and OUT. Only the channel with the lowest input keeps M2 in saturation, and its X is the highest, so it alone drives the shared follower node YS and, through the level shift of RL, the gate of the shared shunt M1. The current in RL comes from a beta multiplier in the bias block, so the shift does not follow IBIAS.
@@ -99,7 +106,7 @@ Magic does not extract the isolbox, and signoff's LVS cannot read it in a schema
 
 | folder | contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a block: gm_in, rgc_cell, shunt, bias, pd_pre, level_up, vddd_sense, flag, flag_bias, and the upper levels core and witmin |
+| cells/ | one hand-written SPICE subcircuit a block: gm_in, rgc_cell, shunt, bias, pd_pre, level_up, vddd_sense, flag, flag_bias, the maximum array's gm_in_max, rgc_cell_max, shunt_max, bias_max and ib_gate, and the upper levels core, core_max and witmin |
 | layout/ | the klayout.db script of the core, its extraction, its plot, our own measurement of LU.b and the wide-metal spaces on the drawn GDS, and the resistance of OUT |
 | model/ | the Verilog-A model of the macro |
 | bench/ | ngspice decks, one a row or a datasheet figure, the includes for supplies, reference, clock and the sequencer in d_cosim, and the decks of the model bench |

@@ -16,14 +16,16 @@ Every figure names its view and its run. The flags and flag_bias were added afte
 | pin | direction | level | description |
 |---|---|---|---|
 | VIN0 to VIN7 | input | 0.8 to 1.8 V | column outputs, each through its own source impedance (1 kOhm in every bench) |
-| OUT | output | 0.8 to 1.8 V | lowest input, into the 2 pF sampling capacitor of the column ADC |
-| FLAG0 to FLAG7 | output | 1.2 V logic | winner flag of each channel, to flag[7:0] of the logic; low in power-down and while VDDD is absent |
+| OUT | output | 0.8 to 1.8 V, maximum mode 1.2 to 1.8 V | lowest input, or the highest in the maximum mode, into the 2 pF sampling capacitor of the column ADC |
+| FLAG0 to FLAG7 | output | 1.2 V logic | winner flag of each channel of the minimum array, to flag[7:0] of the logic; low in power-down, in the maximum mode and while VDDD is absent |
 | IBIAS | input | 10 uA, 8 to 12 uA | reference current sunk by the macro, opened in power-down |
 | PD_LV | input | 1.2 V logic | power-down from the wake-up sequencer, high in power-down |
 | PRE_LV | input | 1.2 V logic | bias precharge from the wake-up sequencer, high for ten clock cycles after the request |
 | CPRE_LV | input | 1.2 V logic | cell precharge from the wake-up sequencer, high for the first three of those cycles |
+| PDMIN_LV | input | 1.2 V logic | power-down of the minimum array from pd_min of the sequencer, high while it sleeps |
+| PDMAX_LV | input | 1.2 V logic | power-down of the maximum array from pd_max of the sequencer, high while it sleeps |
 | VDD | supply | 3.0 to 3.6 V | analog supply |
-| VDDD | supply | 1.08 to 1.32 V | logic supply of the three level shifters, the supply sense and the flag outputs, may be absent while VDD is up |
+| VDDD | supply | 1.08 to 1.32 V | logic supply of the five level shifters, the supply sense and the flag outputs, may be absent while VDD is up |
 | VSS | supply | 0 V | ground, also the substrate |
 
 The logic (`rtl/witmin_ctrl.sv`) is delivered as RTL for the sensor's logic and runs from a 50 MHz clock. It holds the wake-up sequencer (`rtl/wake_seq.sv`) and the address encoder (`rtl/address_encoder.sv`).
@@ -33,14 +35,17 @@ The logic (`rtl/witmin_ctrl.sv`) is delivered as RTL for the sensor's logic and 
 | clk | input | 50 MHz |
 | rst_n | input | asynchronous reset, low active; gives pd high and every other output low |
 | en | input | request, synchronised in two flops |
+| mode | input | 1 selects the maximum array; synchronised in two flops and taken with the request, so it changes the array only through power-down |
 | flag[7:0] | input | from FLAG0 to FLAG7, synchronised in two flops |
 | pd | output | to PD_LV |
 | pre | output | to PRE_LV |
 | cell_pre | output | to CPRE_LV, from a flop of its own |
 | ready | output | OUT may be sampled once it is high and OUT has settled (see wake-up time) |
 | win[2:0] | output | lowest channel whose flag is set, while valid is high; 0 while valid is low |
-| valid | output | win and multi hold the current flags; falls with ready |
+| valid | output | win and multi hold the current flags; falls with ready; stays low in the maximum mode, whose array has no flags |
 | multi | output | more than one flag or none is set, while valid is high |
+| pd_min | output | to PDMIN_LV: high in power-down and in the maximum mode |
+| pd_max | output | to PDMAX_LV: high in power-down and in the minimum mode |
 
 ## Operating conditions
 
@@ -50,7 +55,7 @@ The logic (`rtl/witmin_ctrl.sv`) is delivered as RTL for the sensor's logic and 
 | VDDD | 1.08 to 1.32 V, in either order with VDD |
 | temperature | -20 to 85 C |
 | IBIAS | 8 to 12 uA, 10 uA nominal |
-| inputs | 0.8 to 1.8 V, lowest input at least 50 mV below the runner-up |
+| inputs | 0.8 to 1.8 V, lowest input at least 50 mV below the runner-up; maximum mode 1.2 to 1.8 V, highest input at least 50 mV above the runner-up |
 | load on OUT | 2 pF |
 
 ## Electrical characteristics
@@ -349,4 +354,4 @@ Runs: `signoff sim signoff/witmin.toml model --corner slow,fast -j 2 --out build
 
 The core, eight channels with Cc and CG and the isolated p-well of the eight M2, is drawn by `layout/core.py` with the kit's PCells and measures 240.4 x 205.9 um. Four channels sit above the spine that holds the p-well of the eight M2, and four mirrored ones below it. M3 and M4, and M5 and M6, are common-centroid with dummies, and R3 and R4 interleave between dummy strips. Cc is centred on the strips, so it covers every strip alike, and the eight CG sit in the spine beside the p-well, over no matched pair. OUT leaves the array at one pad in the middle of the spine, which carries the pin. Every channel's G and X run the same length in the spine, with VSS shields between the rows of different channels and between YS and the switching tracks, and a p+ ring on VSS surrounds the isolated p-well. The kit's DRC finds no error. The bias, shunt, power-down and logic blocks are schematics and are not drawn.
 
-The macro logic, witmin_ctrl with the sequencer and the address encoder, goes through the kit's stock OpenROAD flow (`flow/run.sh`, `make flow`) on a die of 110.4 x 113.4 um at a placement density of 0.65, with fill and the platform's KLayout DRC (doc/notes/sequencer-fill.md). VINk and FDk leave each channel of the drawn core on Metal4 lanes at the outer edge of its tile, and FDk takes the follower current of channel k to its flag. The flags and flag_bias are schematics.
+The macro logic, witmin_ctrl with the sequencer and the address encoder, goes through the kit's stock OpenROAD flow (`flow/run.sh`, `make flow`) on a die of 110.4 x 113.4 um at a placement density of 0.7 (0.65 before the mode input, flow/config.mk), with fill and the platform's KLayout DRC (doc/notes/sequencer-fill.md). VINk and FDk leave each channel of the drawn core on Metal4 lanes at the outer edge of its tile, and FDk takes the follower current of channel k to its flag. The flags and flag_bias are schematics.

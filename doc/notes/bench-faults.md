@@ -12,3 +12,4 @@
 - The first single-call `make typical` passed `--samples 30` so that the mismatch rows got their seeds. `signoff sim` then also drew 30 samples for every listed bench that has no sampled row, and the scan alone ran 30 times before the job was stopped. The mismatch rows keep their own 30 seeds without the flag, which is now left out.
 - With the eight flags on the logic's inputs, the scan and address benches on the schematic at slow stopped on "Error: time reversal (4.685595e-06->4.685593453e-06) in Icarus Shim VPI!". ngspice took back a rejected step 1.5 ps after Icarus had advanced, more than the shim's one tick of 1 ps, and signoff refuses a run whose log holds an error. The d_cosim wrapper now sets a precision of 10 ps, and both benches ran through at slow (10.27 mV and no wrong address, schematic, with the logic of commit 1aa1ed0).
 - A CI run of `make test` stopped in the fault stage of signoff/witmin.toml: the build of follower_drain_on_vdd (`make layout` in its copy of the project) failed with "FileNotFoundError: /tmp/via_stack_code_pre.py" from the kit's PCell library. signoff builds the two layout faults side by side, and the library writes each preprocessed PCell module into the temporary folder under a fixed name and removes it after loading, so one build removed the file that the other was loading. The Makefile now gives every klayout it starts a temporary folder inside its own build (TMPDIR). Three builds started at once then all passed; three at once without the change also passed once here, because the two must meet on the same file.
+- With the maximum array beside the core, the flags bench at slow stopped with "Transient op failed, timestep too small": the operating point with all eight inputs tied at 1.3 V, which started from nothing after the one-winner point, failed dynamic and true gmin stepping and source stepping. Each level is now the last point of a DC sweep of the common input level from 0.7 V in steps of 0.1 V, each point starting from the one before (bench/include/levels.sp, as the accuracy and mismatch benches do), and the bench checks that the sweep ended on the level. The bench then ran through at slow with no wrong flag (`signoff sim signoff/witmin.toml flags --corner slow` at commit e5c698b).

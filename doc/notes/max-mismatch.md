@@ -4,7 +4,7 @@ With a mirror of 32u/3u the mismatch bench gave a sigma of 6.2 mV at 1.8 V and 8
 
 ## Cause
 
-The offset is the mirror's relative current error times Ii (R3 + 1/gm3), and with R3 referred to VDD that product is about 1.6 V at 1.2 V. We found the culprit by copies of the project in which the kit's mismatch was switched off (mm_ok=0) on groups of devices, each run with the same 30 seeds:
+The offset is the mirror's relative current error times Ii (R3 + 1/gm3), and with R3 referred to VDD that product is about 1.6 V at 1.2 V. The devices that carry it were found with copies of the project in which the kit's mismatch was switched off (mm_ok=0) on groups of devices, each run with the same 30 seeds:
 
 | devices without mismatch | sigma at 1.8 V | sigma at 1.2 V |
 |---|---|---|

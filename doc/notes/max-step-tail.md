@@ -4,7 +4,7 @@ With CG of 22 um (0.73 pF), R3 and R4 of 46 kOhm and Cc of 2.2 pF, 0.4 V steps o
 
 ## Cause
 
-A step of the input changes Ii, and the difference charges CG through the transconductance of M3 with R3, about 12.6 uS with 46 kOhm. CG over that is about 58 ns. We had raised CG to keep 20 dB of loop gain through the conditional region of the loop at YSM.
+A step of the input changes Ii, and the difference charges CG through the transconductance of M3 with R3, about 12.6 uS with 46 kOhm. CG over that is about 58 ns. CG had been raised to keep 20 dB of loop gain through the conditional region of the loop at YSM.
 
 ## Fix
 
