@@ -271,7 +271,7 @@ Review of the plan beyond the specification
 
 The plan's section on later work was read against the cells and the measured figures by
 hand calculation. B3 and B4 concern the winner address and are entered with it. B5 concerns
-the maximum-select mode, which is not built yet, and is entered with it.
+the maximum-select mode and is entered in the section of that mode below.
 
 .. list-table::
    :header-rows: 1
@@ -324,6 +324,70 @@ the maximum-select mode, which is not built yet, and is entered with it.
        stale from the precharge (doc/notes/address-stale-flags.md).
      - ``address_time`` 345, 365 and 345 ns at tt, slow and fast on the extracted core, at
        commit 8014f5f.
+
+Review of the plan for the maximum mode and the CI time
+-------------------------------------------------------
+
+B5 came from the review of the plan beyond the specification, C1, P1 and P5 from the review
+of the repaired core and of the plan for drawing the rest. The maximum array is built on
+transistors as schematics (cells/core_max.spice and its leaves) beside the drawn minimum
+core; its drawing comes later. The figures below come from ``signoff sim
+signoff/witmin.toml BENCH --corner CORNER`` runs of single benches at commits e5c698b to
+5b16cb4, whose circuits are the same.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 29 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B5
+     - The maximum array's winner X, referred to VDD, would move about 0.9 V from slow at
+       3.0 V to fast at 3.6 V against a window of about 0.7 V, and M2 would enter triode
+       at fast with IBIAS at 8 uA and the highest input at 1.2 V.
+     - Serious
+     - bias_max drives the level shift with (VDD - VA)/Rr: a reference leg from VDD
+       through Rr (600 um of rppd, eight times RL of shunt_max in the same strip width)
+       and two PMOS diodes, copies of M1 and of the follower, to an NMOS diode. The source
+       on Y carries eight times that current, so the drop on RL is VDD - VA and the
+       winner's X sits near the NMOS diode's VGS, referred to VSS. The precharge pulls
+       every G down, so OUT starts below the range and the winner takes over as in the
+       minimum mode.
+     - ``accuracy`` prints the winner's X (max_x_low_v, max_x_high_v) over 1.2 to 1.8 V
+       and every channel: 0.50 V at slow, 0.56 to 0.57 V at tt, 0.62 V at fast, and 0.46
+       to 0.67 V with IBIAS at 8 and 12 uA, a spread of 0.21 V. ``max_accuracy_ibias``
+       at fast and 8 uA: 0.91 mV.
+   * - C1
+     - CI ran 39 min 49 s on a clean clone: the address bench's three corners ran alone
+       at the end of the rows, and the flag fault reran that bench at every corner.
+     - Serious
+     - The eight rows of the row scan read their addresses in the ``scan`` bench, which
+       already ran them, so ``address`` keeps only the three flat rows (152 s at slow).
+       The flag fault fails the row ``flag_levels`` of the ``flags`` bench (about 40 s
+       at slow). Every simulation uses KLU, and the accuracy, mismatch and flags benches
+       take their levels from DC sweeps that start each point from the one before.
+     - ``.ci/run`` on a clean clone, timed in doc/notes/simulation-time.md.
+   * - P1
+     - The maximum mode adds its rows at every corner to a CI already past its aim, and
+       may add lines to the bias block and level shifters while the periphery is drawn.
+     - Serious
+     - C1 is closed in the same work, before the mode's rows are counted. The mode adds
+       two level shifters (PDMIN_LV, PDMAX_LV) and a block of its own for the gate lines
+       (ib_gate) and the level-shift reference (bias_max), and none to the bias block or
+       pd_pre, which the periphery draws next.
+     - The CI time in doc/notes/simulation-time.md, and the level shifters of
+       cells/witmin.spice, five instances of one level_up.
+   * - P5
+     - Without an array-level subcircuit the maximum array's channels would be listed one
+       by one, and listing its shunt inside the array would hide the shunt's layout.
+     - Serious
+     - cells/core_max.spice holds the eight gm_in_max and rgc_cell_max and is listed as
+       one cell, with the schematic files of its two leaves; shunt_max, bias_max and
+       ib_gate are listed cells of their own.
+     - ``[library] cells`` and ``[[cell]] core_max`` in signoff/witmin.toml.
 
 Review of the drawn core
 ------------------------
