@@ -16,4 +16,4 @@ Doubling the area of M3 and M4 changed nothing, four times the area of R3 and R4
 
 ## Fix
 
-M5 and M6 are 48u/6u: three times the area at a lower gm/I. Sigma fell to 3.4 mV at 1.8 V and 4.5 mV at 1.2 V. A mirror of 64u/6u gave 3.3 and 4.4 mV, no gain worth its gate. The larger mirror slows the step at 1.8 V and slow, where Ii is smallest, to 108 ns, inside the row.
+M5 and M6 are 48u/6u: three times the area at a lower gm/I. Sigma fell to 3.4 mV at 1.8 V and 4.5 mV at 1.2 V in a copy of the project, and the mismatch bench of the project gives 3.45 and 4.55 mV (`signoff sim signoff/witmin.toml mismatch --corner tt -j 2` at commit dc80b9c, whose circuits are those of e5c698b). A mirror of 64u/6u gave 3.3 and 4.4 mV, no gain worth its gate. The larger mirror slows the step at 1.8 V and slow, where Ii is smallest, to 109 ns (maxstep at slow), inside the row.
