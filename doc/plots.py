@@ -79,7 +79,7 @@ def note(figure, view_text, *runs):
     listed = ", ".join(f"{bench} at {corners}" for bench, corners in runs)
     text = (f"doc/plots.py, {view_text}, make plots at {commit()}: "
             f"signoff sim signoff/witmin.toml BENCH --out build/fig/BENCH, {listed}")
-    if len(text) > 170:
+    if len(text) > 140:
         text = text.replace(": signoff sim", ":\nsignoff sim")
     figure.text(0.005, 0.005, text, fontsize=5.5, color="grey")
 

@@ -62,6 +62,24 @@ Two items stay open, both listed in `signoff/pending`:
 - winner_change, a row of the project's own: when the winner moves up while the macro is awake and the runner-up must take over at 0.8 V, OUT settles in 767 to 856 ns against 150 ns. Three attempts are recorded as out of reach (doc/notes/winner-change.md). The handover bench, with 3 us between edges, finds OUT within 4 mV of its final value 0.67 to 1.18 us after such a change at every corner and crossing (doc/datasheet.md).
 - The LVS of the drawn core: signoff's LVS does not know the kit's isolbox. `signoff extract signoff/witmin.toml core`, which `make test` runs, matches the extraction with the schematic in its place.
 
+### Maximum-select mode
+
+With mode high at the request the macro selects the highest input, the darkest pixel, over 1.2 to 1.8 V. The maximum array, the PMOS complement of the minimum array on the same inputs and OUT, is built on transistors as schematics beside the drawn minimum core, and only one array is awake at a time. Its rows, from single-bench runs on the extracted minimum core and the schematic maximum array at commits 841fc06 to 987ba29, whose circuits are those of e5c698b (doc/datasheet.md, "Maximum-select mode", names each run):
+
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| max_accuracy: 1.2, 1.5, 1.8 V, every channel the highest, at IBIAS 8, 10 and 12 uA | 30 mV | 3.14 mV | 4.88 mV | 1.67 mV |
+| max_mismatch, max_mismatch_low: sigma of 30 seeds at 1.8 and 1.2 V | 8 mV | 3.45 and 4.55 mV |  |  |
+| max_output_resistance: \|Zout\| at 100 kHz | 20 ohm | 0.503 ohm | 0.626 ohm | 0.384 ohm |
+| max_step_settling: 0.4 V steps to within 4 mV | 150 ns | 96.3 ns | 109 ns | 82.1 ns |
+| max_wake_up | 500 ns | 295 ns | 323 ns | 288 ns |
+| max_phase_margin, with no conditional region | 50 deg | 61.5 deg | 58.4 deg | 60.8 deg |
+| max_active_power: every input at 1.2 V | 2.5 mW | 2.18 mW |  |  |
+| mode_change: rows in both modes across power-downs, error and wake-up | 30 mV, 500 ns | 4.26 mV, 311 ns | 4.03 mV, 364 ns | 7.57 mV, 326 ns |
+| max_model_agreement | 5 mV | 0.651 mV |  |  |
+
+With the maximum array asleep beside it the minimum mode meets every row it met before; the wake-up becomes 340, 385 and 302 ns and loop_conditional 25.7, 29.3 and 22.1 dB at tt, slow and fast. The winner flags and the address belong to the minimum array, so valid stays low in the maximum mode.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges every row of `signoff/witmin.toml`, which includes the locked limits `signoff/witmin.limits.toml`, on the extracted core, and the drawn core's checks in `signoff/core.toml`. `make test` is the sign-off: it runs `signoff run` on both configurations after the tests. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is listed in `signoff/pending`, so neither configuration can be signed off while the two items above stand.

@@ -7,9 +7,10 @@ Witmin selects the lowest of eight column outputs of a CMOS image sensor, which 
 - Winner address valid 345 to 365 ns after enable at every corner, ties and flat fields reported as such
 - 2.3 mW while selecting, 25 nA in power-down at 85 C
 - Reference current 8 to 12 uA, 1.2 V logic supply in either order with VDD
+- Maximum-select mode for dark pixels: OUT within 4.9 mV of the highest input over 1.2 to 1.8 V at every corner, a mode change in one power-down
 - Drawn core of 240.4 x 205.9 um, Verilog-A model for system simulation
 
-Every figure names its view and its run. The flags and flag_bias were added after the runs of the noise, supply-rejection, range, recovery, Cc-letter and handover figures, the curves of `make plots` and the model figures at slow and fast, which name their commits and were not run again. "Extracted" is the drawn core, extracted with capacitance, with the other blocks as schematics. "Schematic" is every block as a schematic. "Model" is the Verilog-A model of `model/witmin.va` with parameters fitted at the same corner. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, worst-case resistors and capacitors) and fast (ff, 3.6 V, 85 C, best-case resistors and capacitors).
+Every figure names its view and its run. The flags and flag_bias were added after the runs of the noise, supply-rejection, range, recovery, Cc-letter and handover figures, the curves of `make plots` and the model figures at slow and fast, which name their commits and were not run again. "Extracted" is the drawn core, extracted with capacitance, with the other blocks as schematics. The tables up to "Winner address" predate the maximum array; the section "Maximum-select mode" gives the rows of both modes with both arrays in the macro. "Schematic" is every block as a schematic. "Model" is the Verilog-A model of `model/witmin.va` with parameters fitted at the same corner. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, worst-case resistors and capacitors) and fast (ff, 3.6 V, 85 C, best-case resistors and capacitors).
 
 ## Pins
 
@@ -116,7 +117,7 @@ The mismatch rows draw their 30 seeds on the devices of the extracted netlist in
 
 ### Wake-up
 
-The wake-up has a design target of 400 ns at slow on the drawn core, a fifth inside the row's 500 ns. The drawn core reaches 355 ns at slow, 302 ns at typical and 319 ns at fast (the table above). Of these, 226 ns are the synchroniser and the ten cycles of bias precharge, after which ready rises. The cells select from the fourth cycle, so at ready OUT has mostly settled (doc/notes/wake-early-selection.md).
+The wake-up has a design target of 400 ns at slow on the drawn core, a fifth inside the row's 500 ns. The drawn core reaches 355 ns at slow, 302 ns at typical and 319 ns at fast (the table above), and 385, 340 and 302 ns with the maximum array asleep beside it ("Maximum-select mode"). Of these, 226 ns are the synchroniser and the ten cycles of bias precharge, after which ready rises. The cells select from the fourth cycle, so at ready OUT has mostly settled (doc/notes/wake-early-selection.md).
 
 ### Output resistance and the drawn OUT
 
@@ -161,6 +162,73 @@ Valid may come before OUT's last millivolts, because the flags settle with the w
 The diode in the follower drain changes the loop slightly. The phase margin at slow with IBIAS at 12 uA is 51.3 deg against 51.9 deg without the flags, and the output resistance at fast with the lowest input at 0.8 V is 1.47 ohm against 0.96 ohm. Replacing the winner's flag by a tie to VDD in a copy of the ro deck at fast gave 0.96 ohm again, so the diode's impedance in the winner's follower drain sets it. The follower keeps 0.66 V above VDSAT at 3.0 V, slow, -20 C with the winner at 1.8 V (see the headroom table).
 
 Runs: address and the rows on the extracted core in build/fig/ext at commit 8014f5f (see Electrical characteristics), and `signoff sim signoff/witmin.toml flags --corner tt,slow,fast -j 2 --out build/sheet/flags` at commit 657e57e, the command of `make datasheet` for this bench. The figures without the flags come from a copy of the project at commit 4f72dbb with every flag replaced by a tie of FD to VDD (loop at slow, ro at fast), and the tie of the winner's FD alone from a copy of the ro deck of the extracted run at commit 8014f5f.
+
+## Maximum-select mode
+
+With mode high at the request, the macro selects the highest of the eight inputs, the darkest pixel of the row, and drives it onto OUT. The minimum array cannot do this: its shunt only pulls OUT down and its diode-OR only passes the highest X. The maximum array is its complement on the same VIN0 to VIN7 and OUT: in each channel a PMOS M4 with R4 to VDD turns the input into Ii, a cascoded NMOS mirror puts it into G, a PMOS M3 with R3 senses OUT, and the PMOS M2 in its own n-well on OUT is the regulated cascode between OUT and X, with an IB sink on X. The winner has the lowest X, which its PMOS follower passes to the shared node YSM, and a PMOS shunt M1 from VDD to OUT takes its gate from YSM through the level shift of RL. Only one array is awake at a time. The maximum array is built on transistors as schematics (cells/core_max.spice with gm_in_max and rgc_cell_max, shunt_max, bias_max, ib_gate) and is not drawn yet; the minimum core in every run below is the drawn, extracted one.
+
+**X window.** The winner's X would sit VSG of M1, the shift and VSG of the follower below VDD, so it would move with the supply. bias_max therefore drives the shift with (VDD - VA)/Rr, where Rr is eight RL long and VA is the top of two PMOS diodes, copies of M1 and the follower, on an NMOS diode; the source on Y carries eight times that current, so the drop on RL is VDD - VA and the winner's X sits near the NMOS diode's VGS, referred to VSS. The accuracy bench reads the winner's X over every channel and level from 1.2 to 1.8 V (figures max_x_low_v and max_x_high_v):
+
+| corner | IBIAS 8 uA | 10 uA | 12 uA |
+|---|---|---|---|
+| tt, 3.3 V, 27 C | 0.607 to 0.610 V | 0.564 to 0.568 V | 0.527 to 0.530 V |
+| slow, 3.0 V, -20 C | 0.538 to 0.542 V | 0.497 to 0.501 V | 0.461 to 0.465 V |
+| fast, 3.6 V, 85 C | 0.666 to 0.670 V | 0.621 to 0.624 V | 0.580 to 0.584 V |
+
+X stays within 0.46 to 0.67 V over the corners, both ends of the supply and of IBIAS, against about 0.9 V of movement for an X referred to VDD (design review B5).
+
+**Range.** The PMOS M2's gate sits one VSG below OUT, and the NMOS mirror into G needs room above VSS, so the rows of the mode are set over 1.2 to 1.8 V, where the dark pixels of a row sit. The maxrange bench sweeps the highest input with the other seven 50 to 350 mV below it. OUT stays within 30 mV of the highest input between:
+
+| corner | lowest level | highest level |
+|---|---|---|
+| tt | 1.000 V | 2.608 V |
+| slow | 1.039 V | 2.502 V |
+| fast | 0.961 V | 2.559 V |
+
+Below the lowest level OUT stays above the input, by 146 to 204 mV at 0.8 V (doc/img/max_accuracy.png).
+
+**Mode and wake-up.** mode is sampled with en through two flops, and pd_min and pd_max take it on the clock edge where the request is taken, so a change of mode while the macro is awake acts only at the next request. The array of the other mode stays in power-down, with its IB gate line clamped by ib_gate, and loads OUT with its wells and gates only: no DC path from OUT or VDD, its shunt off. In the maximum mode the cell precharge pulls every G down and drives each mirror gate up with 5 uA, so OUT starts below the range and the winner takes over from below, as the minimum mode does from above. When the row before left OUT high, OUT may first rise at the enable (to 2.45 V at fast after a row at 1.8 V, not at tt or slow), because the PMOS shunt conducts before the IB sinks are up; the cell precharge then pulls it down. Without VDDD both arrays are held in power-down (vddd_absent_arrays). The flags belong to the minimum array, so in the maximum mode every FLAG is low and valid stays low.
+
+**Rows.** Each maximum-mode row is given with the minimum mode's matching row, at the same corner and commit, on the extracted minimum core and the schematic maximum array.
+
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| max_accuracy: 1.2, 1.5, 1.8 V, every channel the highest; accuracy beside it | 30 mV | 2.44; 4.26 mV | 4.02; 10.3 mV | 1.25; 7.57 mV |
+| max_accuracy_ibias: IBIAS 8 and 12 uA; accuracy_ibias beside it | 30 mV | 1.80 and 3.14; 4.38 and 4.15 mV | 3.17 and 4.88; 9.40 and 11.3 mV | 0.91 and 1.67; 7.68 and 7.49 mV |
+| max_mismatch, max_mismatch_low: sigma of 30 seeds at 1.8 and 1.2 V; mismatch at 1.8 V beside it | 8 mV | 3.45 and 4.55; 4.47 mV |  |  |
+| max_output_resistance: \|Zout\| at 100 kHz, worst of 1.2, 1.5, 1.8 V; output_resistance beside it | 20 ohm | 0.503; 0.315 ohm | 0.626; 0.468 ohm | 0.384; 1.47 ohm |
+| max_step_settling: 0.4 V steps at 1.2 to 1.6 and 1.4 to 1.8 V to within 4 mV; step_settling beside it | 150 ns | 96.3; 105 ns | 109; 119 ns | 82.1; 92.6 ns |
+| max_wake_up: enable to OUT within 4 mV, the winner lost the row before; wake_up beside it | 500 ns | 295; 340 ns | 323; 385 ns | 288; 302 ns |
+| max_phase_margin: loop at YSM, 2 pF; phase_margin beside it | 50 deg | 61.5; 60.4 deg | 58.4; 59.7 deg | 60.8; 60.5 deg |
+| max_loop_conditional: crossings of -180 deg below crossover; loop_conditional (gain there) beside it | 0 | 0; 25.7 dB | 0; 29.3 dB | 0; 22.1 dB |
+| max_active_power: every input at 1.2 V; active_power (1.8 V) beside it | 2.5 mW | 2.18; 2.27 mW |  |  |
+| mode_change: rows in the minimum, maximum, maximum and minimum mode, largest error | 30 mV | 4.26 mV | 4.03 mV | 7.57 mV |
+| mode_change_wake: the same rows, largest wake-up | 500 ns | 311 ns | 364 ns | 326 ns |
+| max_model_agreement: settled OUT, model against transistors; model_agreement beside it | 5 mV | 0.651; 0.180 mV | 1.08; 0.975 mV | 0.330; 0.085 mV |
+| powerdown_current, powerdown_paths: both arrays asleep, after a row at 1.8 V | 50 nA at fast | 14.8 nA | 12.4 nA | 30.7 nA |
+| vddd_absent_arrays: PDMIN and PDMAX below VDD by at most, without VDDD | 0.1 V | 0 V | 0 V | 0 V |
+
+The maximum loop has no conditional region at all: a damping branch on X (a switch, 65 kOhm and 1 pF) takes out the pole pair that a PMOS shunt with its small drain conductance leaves, so max_loop_conditional counts crossings of -180 degrees below crossover instead of a gain (doc/notes/max-loop-rhp.md). The minimum mode's rows with the maximum array asleep beside it: wake_up 340, 385 and 302 ns at tt, slow and fast, against 302, 355 and 319 ns before the maximum array (the extracted table under Electrical characteristics). loop_conditional is 25.7, 29.3 and 22.1 dB against 30.4, 34.5 and 26.5 dB before the maximum array; at fast, 22.1 dB against its 20 dB, it is the row with the least margin.
+
+![Maximum-mode step response](img/max_step.png)
+
+![Mode change](img/mode.png)
+
+![Maximum-mode error against level](img/max_accuracy.png)
+
+**Model.** `model/witmin.va` takes the mode as the parameter mode (0 minimum, 1 maximum), with a smooth maximum of the same width and its own fitted offsets at 1.2, 1.5 and 1.8 V, slew, pole and Ro from maximum-mode block runs of the model bench:
+
+| parameter | bench figure | tt | slow | fast |
+|---|---|---|---|---|
+| offset at 1.2 V | max_offset_low_mv | 2.44 mV | 4.02 mV | 1.25 mV |
+| offset at 1.5 V | max_offset_mid_mv | 0.065 mV | 0.148 mV | -0.141 mV |
+| offset at 1.8 V | max_offset_high_mv | -0.236 mV | -0.098 mV | -0.495 mV |
+| rising slew, 20 to 80 % of a 0.6 V step | max_rise_v_per_us | 14.5 V/us | 11.1 V/us | 16.9 V/us |
+| falling slew | max_fall_v_per_us | 16.6 V/us | 12.4 V/us | 21.3 V/us |
+| time constant of the pole, slowest level | max_tau_ns | 19.8 ns | 27.1 ns | 13.1 ns |
+| output resistance at 100 kHz, largest level | max_ro_ohm | 0.503 ohm | 0.626 ohm | 0.384 ohm |
+
+Runs: single benches, `signoff sim signoff/witmin.toml BENCH --corner CORNER` with the outputs in build/run, at commits 841fc06 to 987ba29, whose circuits are those of e5c698b: accuracy at tt, slow and fast with both reference currents (deck of 5b16cb4), mismatch at tt with its 30 seeds, ro, maxloop, loop, step, wake, pdcurrent, novddd and model at each corner, power and maxpower at tt; maxstep, mode and maxrange of `make plots` in build/fig (at 5b16cb4, maxrange at 987ba29). The curves are drawn by `python3 doc/plots.py max_step mode_wake max_accuracy` from those runs.
 
 ## Typical curves
 
