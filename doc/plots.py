@@ -129,18 +129,16 @@ def loop():
     save(fig, "loop.png")
 
 
-def step():
-    fig, axes = figure(1, 4, sharey=True)
-    for corner in CORNERS:
-        data = read("step", corner, "step.data")
-        t, out = data["time"], data["v(out)"]
-        for axis, outer in zip(axes, STEP_EDGES):
-            for edge, style, label in ((outer, "-", corner), (outer + STEP_INNER_DELAY, "--", None)):
-                final = np.interp(edge + SETTLE_WINDOW, t, out)
-                window = (t >= edge - 20e-9) & (t <= edge + 250e-9)
-                axis.plot((t[window] - edge) * 1e9, (out[window] - final) * 1e3, color=COLOURS[corner],
-                          linestyle=style, linewidth=0.9, label=label)
-    for axis, label in zip(axes, STEP_LABELS):
+def step_traces(axis, t, out, edge, style, label, colour):
+    """OUT minus its value at the end of the settling window, around one edge."""
+    final = np.interp(edge + SETTLE_WINDOW, t, out)
+    window = (t >= edge - 20e-9) & (t <= edge + 250e-9)
+    axis.plot((t[window] - edge) * 1e9, (out[window] - final) * 1e3, color=colour, linestyle=style,
+              linewidth=0.9, label=label)
+
+
+def finish_steps(fig, axes, labels, title, bench, image):
+    for axis, label in zip(axes, labels):
         axis.axhspan(-4, 4, color="grey", alpha=0.15, linewidth=0)
         axis.set_ylim(-20, 20)
         axis.set_title(label, fontsize=8)
@@ -149,32 +147,54 @@ def step():
         axis.tick_params(labelsize=7)
     axes[0].set_ylabel("OUT - final (mV)", fontsize=8)
     axes[0].legend(fontsize=7, loc="lower right")
-    fig.suptitle("0.4 V steps of the lowest input into 2 pF, channel 3 solid, channel 5 dashed, 4 mV band shaded",
-                 fontsize=9)
-    note(fig, view("step", "tt"), ("step", "tt,slow,fast"))
+    fig.suptitle(title, fontsize=9)
+    note(fig, view(bench, "tt"), (bench, "tt,slow,fast"))
     fig.tight_layout(rect=(0, 0.03, 1, 1))
-    save(fig, "step.png")
+    save(fig, image)
 
 
-def wake():
+def step():
+    fig, axes = figure(1, 4, sharey=True)
+    for corner in CORNERS:
+        data = read("step", corner, "step.data")
+        for axis, outer in zip(axes, STEP_EDGES):
+            step_traces(axis, data["time"], data["v(out)"], outer, "-", corner, COLOURS[corner])
+            step_traces(axis, data["time"], data["v(out)"], outer + STEP_INNER_DELAY, "--", None, COLOURS[corner])
+    finish_steps(fig, axes, STEP_LABELS,
+                 "0.4 V steps of the lowest input into 2 pF, channel 3 solid, channel 5 dashed, 4 mV band shaded",
+                 "step", "step.png")
+
+
+def rows_against_time(bench, name):
+    """OUT at every corner and en at tt against time, for the benches that run rows."""
     fig, axis = figure()
     for corner in CORNERS:
-        data = read("wake", corner, "wake.data")
+        data = read(bench, corner, name)
         axis.plot(data["time"] * 1e9, data["v(out)"], color=COLOURS[corner], linewidth=0.9, label=f"OUT, {corner}")
-    typical = read("wake", "tt", "wake.data")
+    typical = read(bench, "tt", name)
     axis.plot(typical["time"] * 1e9, typical["v(en)"], color="black", linewidth=0.7, label="en, tt")
-    axis.plot(typical["time"] * 1e9, typical["v(ready)"], color="grey", linewidth=0.7, linestyle="--",
-              label="ready, tt")
+    return fig, axis, typical
+
+
+def finish_rows(fig, axis, bench, title, columns, image):
     axis.set_xlabel("time (ns)", fontsize=8)
     axis.set_ylabel("V", fontsize=8)
-    axis.set_title("Wake-up: rows at 1.8, 0.8 and 0.8 V, each winner lost the row before", fontsize=9)
-    axis.legend(fontsize=6.5, loc="lower center", ncol=5)
+    axis.set_title(title, fontsize=9)
+    axis.legend(fontsize=6.5, loc="lower center", ncol=columns)
     axis.set_ylim(-0.35, 2.3)
     axis.grid(alpha=0.3)
     axis.tick_params(labelsize=7)
-    note(fig, view("wake", "tt"), ("wake", "tt,slow,fast"))
+    note(fig, view(bench, "tt"), (bench, "tt,slow,fast"))
     fig.tight_layout(rect=(0, 0.03, 1, 1))
-    save(fig, "wake.png")
+    save(fig, image)
+
+
+def wake():
+    fig, axis, typical = rows_against_time("wake", "wake.data")
+    axis.plot(typical["time"] * 1e9, typical["v(ready)"], color="grey", linewidth=0.7, linestyle="--",
+              label="ready, tt")
+    finish_rows(fig, axis, "wake", "Wake-up: rows at 1.8, 0.8 and 0.8 V, each winner lost the row before", 5,
+                "wake.png")
 
 
 def accuracy():
@@ -275,46 +295,19 @@ def max_step():
     fig, axes = figure(1, 4, sharey=True)
     for corner in CORNERS:
         data = read("maxstep", corner, "step.data")
-        t, out = data["time"], data["v(out)"]
         for axis, edge in zip(axes, MAX_STEP_EDGES):
-            final = np.interp(edge + SETTLE_WINDOW, t, out)
-            window = (t >= edge - 20e-9) & (t <= edge + 250e-9)
-            axis.plot((t[window] - edge) * 1e9, (out[window] - final) * 1e3, color=COLOURS[corner],
-                      linewidth=0.9, label=corner)
-    for axis, label in zip(axes, MAX_STEP_LABELS):
-        axis.axhspan(-4, 4, color="grey", alpha=0.15, linewidth=0)
-        axis.set_ylim(-20, 20)
-        axis.set_title(label, fontsize=8)
-        axis.set_xlabel("ns after the edge", fontsize=7)
-        axis.grid(alpha=0.3)
-        axis.tick_params(labelsize=7)
-    axes[0].set_ylabel("OUT - final (mV)", fontsize=8)
-    axes[0].legend(fontsize=7, loc="lower right")
-    fig.suptitle("Maximum mode: 0.4 V steps of the highest input into 2 pF, channel 3, 4 mV band shaded", fontsize=9)
-    note(fig, view("maxstep", "tt"), ("maxstep", "tt,slow,fast"))
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
-    save(fig, "max_step.png")
+            step_traces(axis, data["time"], data["v(out)"], edge, "-", corner, COLOURS[corner])
+    finish_steps(fig, axes, MAX_STEP_LABELS,
+                 "Maximum mode: 0.4 V steps of the highest input into 2 pF, channel 3, 4 mV band shaded",
+                 "maxstep", "max_step.png")
 
 
 def mode_wake():
-    fig, axis = figure()
-    for corner in CORNERS:
-        data = read("mode", corner, "mode.data")
-        axis.plot(data["time"] * 1e9, data["v(out)"], color=COLOURS[corner], linewidth=0.9, label=f"OUT, {corner}")
-    typical = read("mode", "tt", "mode.data")
-    axis.plot(typical["time"] * 1e9, typical["v(en)"], color="black", linewidth=0.7, label="en, tt")
+    fig, axis, _ = rows_against_time("mode", "mode.data")
     for start, mode, winner in MODE_ROWS:
         axis.text(start * 1e9 + 20, 2.15, f"{mode}, channel {winner}", fontsize=6.5)
-    axis.set_xlabel("time (ns)", fontsize=8)
-    axis.set_ylabel("V", fontsize=8)
-    axis.set_title("Mode change: rows in the minimum, maximum, maximum and minimum mode", fontsize=9)
-    axis.legend(fontsize=6.5, loc="lower center", ncol=4)
-    axis.set_ylim(-0.35, 2.3)
-    axis.grid(alpha=0.3)
-    axis.tick_params(labelsize=7)
-    note(fig, view("mode", "tt"), ("mode", "tt,slow,fast"))
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
-    save(fig, "mode.png")
+    finish_rows(fig, axis, "mode", "Mode change: rows in the minimum, maximum, maximum and minimum mode", 4,
+                "mode.png")
 
 
 def max_accuracy():
