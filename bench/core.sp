@@ -1,4 +1,4 @@
-Witmin core alone: OUT minus the lowest input at 1.3 V with each channel the lowest in turn, the other blocks as schematics
+Witmin core alone: OUT minus the lowest input at 1.3 V with each channel the lowest in turn, the other blocks as schematics, the maximum array asleep
 .include $ROOT/cells/shunt.spice
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/pd_pre.spice
@@ -6,6 +6,12 @@ Witmin core alone: OUT minus the lowest input at 1.3 V with each channel the low
 .include $ROOT/cells/vddd_sense.spice
 .include $ROOT/cells/flag.spice
 .include $ROOT/cells/flag_bias.spice
+.include $ROOT/cells/gm_in_max.spice
+.include $ROOT/cells/rgc_cell_max.spice
+.include $ROOT/cells/core_max.spice
+.include $ROOT/cells/shunt_max.spice
+.include $ROOT/cells/bias_max.spice
+.include $ROOT/cells/ib_gate.spice
 .include $ROOT/cells/witmin.spice
 .include $ROOT/bench/include/fixture.sp
 .include $ROOT/bench/include/awake.sp
