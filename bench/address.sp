@@ -18,14 +18,17 @@ ven en_drv 0 pwl(0 0 100n 0 102n {vddd} 850n {vddd} 852n 0 1000n 0 1002n {vddd}
 ren en_drv EN 1k
 
 * INPUTS
-vsrc0 src0 0 pwl(0 0.8 925n 0.8 927n 1.3 1825n 1.3 1827n 1.8)
-vsrc1 src1 0 pwl(0 0.8 925n 0.8 927n 1.3 1825n 1.3 1827n 1.8)
-vsrc2 src2 0 pwl(0 0.8 925n 0.8 927n 1.3 1825n 1.3 1827n 1.8)
-vsrc3 src3 0 pwl(0 0.8 925n 0.8 927n 1.3 1825n 1.3 1827n 1.8)
-vsrc4 src4 0 pwl(0 0.8 925n 0.8 927n 1.3 1825n 1.3 1827n 1.8)
-vsrc5 src5 0 pwl(0 0.8 925n 0.8 927n 1.3 1825n 1.3 1827n 1.8)
-vsrc6 src6 0 pwl(0 0.8 925n 0.8 927n 1.3 1825n 1.3 1827n 1.8)
-vsrc7 src7 0 pwl(0 0.8 925n 0.8 927n 1.3 1825n 1.3 1827n 1.8)
+* The inputs start at 1.8 V and fall to row 1's level at 50 ns, in the first power-down: with all
+* eight at 0.8 V the operating point at slow failed gmin and source stepping and was taken by
+* ngspice's transient fallback.
+vsrc0 src0 0 pwl(0 1.8 50n 1.8 52n 0.8 925n 0.8 927n 1.3 1825n 1.3 1827n 1.8)
+vsrc1 src1 0 pwl(0 1.8 50n 1.8 52n 0.8 925n 0.8 927n 1.3 1825n 1.3 1827n 1.8)
+vsrc2 src2 0 pwl(0 1.8 50n 1.8 52n 0.8 925n 0.8 927n 1.3 1825n 1.3 1827n 1.8)
+vsrc3 src3 0 pwl(0 1.8 50n 1.8 52n 0.8 925n 0.8 927n 1.3 1825n 1.3 1827n 1.8)
+vsrc4 src4 0 pwl(0 1.8 50n 1.8 52n 0.8 925n 0.8 927n 1.3 1825n 1.3 1827n 1.8)
+vsrc5 src5 0 pwl(0 1.8 50n 1.8 52n 0.8 925n 0.8 927n 1.3 1825n 1.3 1827n 1.8)
+vsrc6 src6 0 pwl(0 1.8 50n 1.8 52n 0.8 925n 0.8 927n 1.3 1825n 1.3 1827n 1.8)
+vsrc7 src7 0 pwl(0 1.8 50n 1.8 52n 0.8 925n 0.8 927n 1.3 1825n 1.3 1827n 1.8)
 
 .control
 set wr_singlescale

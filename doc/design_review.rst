@@ -369,7 +369,8 @@ signoff/witmin.toml BENCH --corner CORNER`` runs of single benches at commits e5
        The flag fault fails the row ``flag_levels`` of the ``flags`` bench (about 40 s
        at slow). Every simulation uses KLU, and the accuracy, mismatch and flags benches
        take their levels from DC sweeps that start each point from the one before.
-     - ``.ci/run`` on a clean clone, timed in doc/notes/simulation-time.md.
+     - ``.ci/run`` on a clean clone of commit 5c275c0: 22 min 18 s on 8 cores, with the
+       maximum mode's rows (doc/notes/simulation-time.md).
    * - P1
      - The maximum mode adds its rows at every corner to a CI already past its aim, and
        may add lines to the bias block and level shifters while the periphery is drawn.
@@ -378,8 +379,8 @@ signoff/witmin.toml BENCH --corner CORNER`` runs of single benches at commits e5
        two level shifters (PDMIN_LV, PDMAX_LV) and a block of its own for the gate lines
        (ib_gate) and the level-shift reference (bias_max), and none to the bias block or
        pd_pre, which the periphery draws next.
-     - The CI time in doc/notes/simulation-time.md, and the level shifters of
-       cells/witmin.spice, five instances of one level_up.
+     - The same CI run, and the level shifters of cells/witmin.spice, five instances of
+       one level_up.
    * - P5
      - Without an array-level subcircuit the maximum array's channels would be listed one
        by one, and listing its shunt inside the array would hide the shunt's layout.

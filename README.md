@@ -95,7 +95,7 @@ The two main commands:
 
 `make typical` builds the RTL, the drawn core and the model, then runs every bench of `signoff/witmin.toml` at typical on the extracted core in one `signoff sim` that shares four cores (`JOBS=N` changes that), with the mismatch rows on their 30 seeds. It prints the figures of every bench at every run and a line for every row, then the table of rows from build/typical/spec/table.md. ccletter and headroom_devices read device parameters that only the schematic names and run in `make datasheet` instead. A missed row is printed as missed and the others still run; the target then exits with status 1, as it does today for winner_change. In a clean clone of commit 34011ee it took 10 min 28 s on this machine (make itself exits with 2 when the recipe returns 1), and every row but winner_change was met, the address rows with no wrong address and 345 ns from en to valid. It is not the sign-off, which is `make test`.
 
-`.ci/run` installs what the project uses and runs `make test`. Other targets:
+`.ci/run` installs what the project uses and runs `make test`. On a clean clone of commit 5c275c0, with an empty HOME, it took 22 min 18 s on 8 cores (doc/notes/simulation-time.md). Other targets:
 
 | purpose | command |
 |---|---|

@@ -13,3 +13,5 @@
 - With the eight flags on the logic's inputs, the scan and address benches on the schematic at slow stopped on "Error: time reversal (4.685595e-06->4.685593453e-06) in Icarus Shim VPI!". ngspice took back a rejected step 1.5 ps after Icarus had advanced, more than the shim's one tick of 1 ps, and signoff refuses a run whose log holds an error. The d_cosim wrapper now sets a precision of 10 ps, and both benches ran through at slow (10.27 mV and no wrong address, schematic, with the logic of commit 1aa1ed0).
 - A CI run of `make test` stopped in the fault stage of signoff/witmin.toml: the build of follower_drain_on_vdd (`make layout` in its copy of the project) failed with "FileNotFoundError: /tmp/via_stack_code_pre.py" from the kit's PCell library. signoff builds the two layout faults side by side, and the library writes each preprocessed PCell module into the temporary folder under a fixed name and removes it after loading, so one build removed the file that the other was loading. The Makefile now gives every klayout it starts a temporary folder inside its own build (TMPDIR). Three builds started at once then all passed; three at once without the change also passed once here, because the two must meet on the same file.
 - With the maximum array beside the core, the flags bench at slow stopped with "Transient op failed, timestep too small": the operating point with all eight inputs tied at 1.3 V, which started from nothing after the one-winner point, failed dynamic and true gmin stepping and source stepping. Each level is now the last point of a DC sweep of the common input level from 0.7 V in steps of 0.1 V, each point starting from the one before (bench/include/levels.sp, as the accuracy and mismatch benches do), and the bench checks that the sweep ended on the level. The bench then ran through at slow with no wrong flag (`signoff sim signoff/witmin.toml flags --corner slow` at commit e5c698b).
+- The first CI run with the maximum array stopped after 70 s in signoff/core.toml: its core bench includes the blocks of the macro by name, and it did not include the maximum array's cells, so ngspice found no core_max ("unknown subckt: xdut.xcoremax"). The bench now includes them, and the row core_select ran at tt, slow and fast (0.90 to 5.76 mV).
+- In the CI run at commit 5c275c0 signoff noted that the address bench's operating point at slow converged only by ngspice's transient fallback: with all eight inputs at 0.8 V in power-down, dynamic and true gmin stepping and source stepping failed (an `op` in a copy of the deck showed the same). With the inputs at 1.8 V the operating point converges, so the inputs now start at 1.8 V and fall to row 1's level at 50 ns, inside the first power-down.

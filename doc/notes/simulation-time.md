@@ -30,4 +30,4 @@ The longest bench, scan, is first in signoff/witmin.toml. The wake bench with it
 
 ## CI on a clean clone
 
-CI runs once, at the end of a change. The last CI record before the maximum mode is the 39 min 49 s above; the address and flag changes and the maximum mode were timed together.
+CI runs once, at the end of a change, so the address and flag changes and the maximum mode were timed together; the last CI record before them is the 39 min 49 s above. `.ci/run` on a clean clone of commit 5c275c0, with ../shared beside it, an empty HOME and nothing else running on the 8 cores, took 1338 s (22 min 18 s) and ended in SIGNOFF OPEN for both configurations, winner_change and the core's LVS being the open items of signoff/pending. Of that, the rows of signoff/witmin.toml, the logic flow among them, took 958 s and its five faults 263 s; the installs, pytest, the drawn core with its extraction and signoff/core.toml took the other 117 s.
