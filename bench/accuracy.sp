@@ -53,8 +53,6 @@ foreach mode 0 1
     if $mode = 1
       set channel = "$&k"
       let window = v(xdut.xcoremax.xc{$channel}.x)
-    else
-      let window = 0*v(common)
     end
     let common = v(common)
     let supply = v(vddd)
@@ -65,7 +63,9 @@ foreach mode 0 1
       let errors[point] = error[n*$stride]
       let levels[point] = common[n*$stride]
       let channels[point] = k
-      let windows[point] = window[n*$stride]
+      if $mode = 1
+        let windows[point] = window[n*$stride]
+      end
       let point = point + 1
       let n = n + 1
     end

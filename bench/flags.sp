@@ -34,83 +34,71 @@ let n = 0
 while n lt 3
   let level = levels[n]
 
-  * ONE WINNER
-  let j = 0
-  while j lt 8
-    let value = offsets[(j - 3 + 8) % 8]
-    alter voff$&j dc = $&value
-    let j = j + 1
-  end
-  dc vlevel 0.7 $&level 0.1
-  let last = length(v(common)) - 1
-  if abs(v(common)[last] - level) gt 1e-6
-    echo "flags: the sweep ended away from the level"
-    quit 1
-  end
-  if maximum(abs(v(xdut.pd))) gt 0.1
-    echo "flags: the macro is not awake at the operating point"
-    quit 1
-  end
-  let supply = v(vddd)[last]
-  if supply lt 0.5
-    echo "flags: VDDD is $&supply V at the operating point"
-    quit 1
-  end
-  if v(flag3)[last] lt 0.7*supply
-    let flag_errors = flag_errors + 1
-  end
-  foreach k 0 1 2 4 5 6 7
-    let flag_level = v(flag{$k})[last]
-    if flag_level gt 0.3*supply
-      let flag_errors = flag_errors + 1
+  * ONE WINNER (spread 1), THEN ALL EIGHT TIED (spread 0)
+  foreach spread 1 0
+    let j = 0
+    while j lt 8
+      let value = $spread*offsets[(j - 3 + 8) % 8]
+      alter voff$&j dc = $&value
+      let j = j + 1
     end
-  end
-  let winner[n] = @n.xdut.xflag3.xd.nsg13_hv_pmos[ids]
-  let threshold[n] = 4*@n.xdut.xflag3.xref.nsg13_hv_nmos[ids]
-  let sink[n] = @n.xdut.xshunt.xms.nsg13_hv_nmos[ids]
-  let largest = 0
-  let total = 0
-  foreach k 0 1 2 3 4 5 6 7
-    let total = total + @n.xdut.xflag{$k}.xcopy.nsg13_hv_pmos[ids]
-  end
-  foreach k 0 1 2 4 5 6 7
-    let current = @n.xdut.xflag{$k}.xd.nsg13_hv_pmos[ids]
-    if current gt largest
-      let largest = current
+    dc vlevel 0.7 $&level 0.1
+    let last = length(v(common)) - 1
+    if abs(v(common)[last] - level) gt 1e-6
+      echo "flags: the sweep ended away from the level"
+      quit 1
     end
-  end
-  let loser[n] = largest
-  let added[n] = total + @n.xdut.xfbias.xin.nsg13_hv_nmos[ids] + @n.xdut.xfbias.xout.nsg13_hv_nmos[ids]
+    if maximum(abs(v(xdut.pd))) gt 0.1
+      echo "flags: the macro is not awake at the operating point"
+      quit 1
+    end
+    let supply = v(vddd)[last]
+    if supply lt 0.5
+      echo "flags: VDDD is $&supply V at the operating point"
+      quit 1
+    end
 
-  * ALL EIGHT TIED
-  let j = 0
-  while j lt 8
-    alter voff$&j dc = 0
-    let j = j + 1
-  end
-  dc vlevel 0.7 $&level 0.1
-  let last = length(v(common)) - 1
-  if abs(v(common)[last] - level) gt 1e-6
-    echo "flags: the sweep ended away from the level"
-    quit 1
-  end
-  if maximum(abs(v(xdut.pd))) gt 0.1
-    echo "flags: the macro is not awake at the operating point"
-    quit 1
-  end
-  let supply = v(vddd)[last]
-  let smallest = 1
-  foreach k 0 1 2 3 4 5 6 7
-    let flag_level = v(flag{$k})[last]
-    if flag_level lt 0.7*supply
-      let flag_errors = flag_errors + 1
+    if $spread = 1
+      if v(flag3)[last] lt 0.7*supply
+        let flag_errors = flag_errors + 1
+      end
+      foreach k 0 1 2 4 5 6 7
+        let flag_level = v(flag{$k})[last]
+        if flag_level gt 0.3*supply
+          let flag_errors = flag_errors + 1
+        end
+      end
+      let winner[n] = @n.xdut.xflag3.xd.nsg13_hv_pmos[ids]
+      let threshold[n] = 4*@n.xdut.xflag3.xref.nsg13_hv_nmos[ids]
+      let sink[n] = @n.xdut.xshunt.xms.nsg13_hv_nmos[ids]
+      let largest = 0
+      let total = 0
+      foreach k 0 1 2 3 4 5 6 7
+        let total = total + @n.xdut.xflag{$k}.xcopy.nsg13_hv_pmos[ids]
+      end
+      foreach k 0 1 2 4 5 6 7
+        let current = @n.xdut.xflag{$k}.xd.nsg13_hv_pmos[ids]
+        if current gt largest
+          let largest = current
+        end
+      end
+      let loser[n] = largest
+      let added[n] = total + @n.xdut.xfbias.xin.nsg13_hv_nmos[ids] + @n.xdut.xfbias.xout.nsg13_hv_nmos[ids]
+    else
+      let smallest = 1
+      foreach k 0 1 2 3 4 5 6 7
+        let flag_level = v(flag{$k})[last]
+        if flag_level lt 0.7*supply
+          let flag_errors = flag_errors + 1
+        end
+        let current = @n.xdut.xflag{$k}.xd.nsg13_hv_pmos[ids]
+        if current lt smallest
+          let smallest = current
+        end
+      end
+      let tied[n] = smallest
     end
-    let current = @n.xdut.xflag{$k}.xd.nsg13_hv_pmos[ids]
-    if current lt smallest
-      let smallest = current
-    end
   end
-  let tied[n] = smallest
   let n = n + 1
 end
 

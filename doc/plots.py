@@ -208,15 +208,22 @@ def accuracy():
     axis.plot(points["level"], points["error_mv"], "o", color="tab:orange", markersize=3,
               label="every channel as the lowest (accuracy bench)")
     axis.axvspan(0.8, 1.8, color="grey", alpha=0.1, linewidth=0)
-    axis.set_xlabel("lowest input (V), runner-up 50 mV above", fontsize=8)
-    axis.set_ylabel("OUT - lowest input (mV)", fontsize=8)
-    axis.set_title("Static error against level, tt", fontsize=9)
+    finish_levels(fig, axis, "lowest input (V), runner-up 50 mV above", "OUT - lowest input (mV)",
+                  "Static error against level, tt", view("accuracy", "tt"),
+                  (("accuracy", "tt"), ("range", "tt,slow,fast")), "accuracy.png")
+
+
+def finish_levels(fig, axis, xlabel, ylabel, title, view_text, runs, image):
+    """Labels, legend, grid and run note of a plot of the static error against level."""
+    axis.set_xlabel(xlabel, fontsize=8)
+    axis.set_ylabel(ylabel, fontsize=8)
+    axis.set_title(title, fontsize=9)
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
     axis.tick_params(labelsize=7)
-    note(fig, view("accuracy", "tt"), ("accuracy", "tt"), ("range", "tt,slow,fast"))
+    note(fig, view_text, *runs)
     fig.tight_layout(rect=(0, 0.05, 1, 1))
-    save(fig, "accuracy.png")
+    save(fig, image)
 
 
 def range_ends():
@@ -324,15 +331,9 @@ def max_accuracy():
     axis.axvspan(1.2, 1.8, color="grey", alpha=0.1, linewidth=0)
     axis.axhspan(-30, 30, color="grey", alpha=0.08, linewidth=0)
     axis.set_ylim(-60, 60)
-    axis.set_xlabel("highest input (V), runner-up 50 mV below", fontsize=8)
-    axis.set_ylabel("OUT - highest input (mV)", fontsize=8)
-    axis.set_title("Maximum mode: static error against level", fontsize=9)
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    axis.tick_params(labelsize=7)
-    note(fig, view("maxrange", "tt"), ("accuracy", "tt"), ("maxrange", "tt,slow,fast"))
-    fig.tight_layout(rect=(0, 0.05, 1, 1))
-    save(fig, "max_accuracy.png")
+    finish_levels(fig, axis, "highest input (V), runner-up 50 mV below", "OUT - highest input (mV)",
+                  "Maximum mode: static error against level", view("maxrange", "tt"),
+                  (("accuracy", "tt"), ("maxrange", "tt,slow,fast")), "max_accuracy.png")
 
 
 def long_scan():

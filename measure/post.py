@@ -189,8 +189,13 @@ def step_file(folder, options):
 
 # BENCHES
 
+def _selected_input(data, at, pick):
+    """The input that pick (min or max) selects at time at."""
+    return pick(sample(data["time"], data[name], at) for name in INPUTS)
+
+
 def _lowest_input(data, at):
-    return min(sample(data["time"], data[name], at) for name in INPUTS)
+    return _selected_input(data, at, min)
 
 
 def _numbered(name, values, unit):
@@ -415,12 +420,10 @@ def mode(data, options):
     t, enable, out = data["time"], data["v(en)"], data["v(out)"]
     if len(options.modes) != len(options.segments):
         raise MeasureError(f"--modes gives {len(options.modes)} modes for {len(options.segments)} segments")
-    levels = [data[name] for name in INPUTS]
 
     settles, errors, ripples = [], [], []
     for start, (_, end), kind in zip(_enable_starts(t, enable, options.segments), options.segments, options.modes):
-        inputs = [sample(t, level, end) for level in levels]
-        selected = min(inputs) if kind == "min" else max(inputs)
+        selected = _selected_input(data, end, min if kind == "min" else max)
         errors.append(1e3 * (sample(t, out, end) - selected))
         settles.append(1e9 * settle_time(t, out, start, end, SETTLE_TOLERANCE))
         ripples.append(1e3 * ripple_pp(t, out, end, RIPPLE_WINDOW))
