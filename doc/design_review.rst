@@ -265,6 +265,12 @@ named; the runs are named in doc/datasheet.md.
      - Decap cells in the rows, metal fill over the whole die, and the kit's Activ and
        GatPoly filler on the final GDS (doc/notes/sequencer-fill.md).
      - ``flow`` counts the deck's items in ``violations`` (row ``sequencer_route``).
+   * - F4
+     - Whole-macro run: a winner at 0.8 V after one at 1.8 V, losers 50 mV above: valid
+       first gives multi, win 0.
+     - Moderate
+     - None in the logic; the datasheet and README state it.
+     - No bench.
 
 Review of the plan beyond the specification
 -------------------------------------------

@@ -55,7 +55,9 @@ Extracted figures come from `signoff sim signoff/witmin.toml scan accuracy misma
 | address_errors (project): rows with a wrong or missing winner address | 0 | 0 (0) | 0 (0) | 0 (0) |
 | address_time (project): en to valid | 600 ns | 345 (325) ns | 365 (345) ns | 345 (325) ns |
 
-The macro is specified for a reference current IBIAS from 8 to 12 uA, 10 uA nominal. The wake-up has a design target of 400 ns at slow on the drawn core, a fifth inside its row, and meets it with 355 ns. OUT reaches its pin from each M2 source through 1.53 to 1.56 ohm of drawn wiring (`make resistance`), inside the loop, because the M3 gates sense OUT at the pin. The crossing corners are in doc/crossings.md and the datasheet is doc/datasheet.md.
+The two address rows hold for the rows of the address bench; after a row whose winner sat at 1.8 V, a new winner at 0.8 V with the other inputs 50 mV above it fails at tt and slow, where valid first rises for one clock cycle with multi set and win 0 and then again with the winner's address, later than address_time gives (doc/datasheet.md, "Winner address").
+
+The macro is specified for a reference current IBIAS from 8 to 12 uA, 10 uA nominal. The wake-up has a design target of 400 ns at slow on the drawn core, a fifth inside its row, and meets it with 385 ns (the wake bench with the maximum array asleep beside the core, in the runs of "Maximum-select mode" below) only for a request timed as in that bench; a request just after a clock edge adds up to one clock cycle. OUT reaches its pin from each M2 source through 1.53 to 1.56 ohm of drawn wiring (`make resistance`), inside the loop, because the M3 gates sense OUT at the pin. The crossing corners are in doc/crossings.md and the datasheet is doc/datasheet.md.
 
 Two items stay open, both listed in `signoff/pending`:
 

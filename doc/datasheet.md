@@ -1,10 +1,10 @@
 # Witmin datasheet
 
-Witmin selects the lowest of eight column outputs of a CMOS image sensor, which is the brightest pixel, and drives it onto the 2 pF sampling capacitor of the column ADC. Each input has its own regulated-cascode flipped voltage follower (FVF) cell, and the eight cells share the output, with output resistance below 1.1 ohm at 100 kHz. The macro is built from sg13_hv devices of IHP SG13G2, runs from one 3.0 to 3.6 V supply over -20 to 85 C, and is powered down between row reads. A wake-up sequencer in SystemVerilog brings it from power-down to a settled output in under 500 ns. A flag on each channel's follower shows which channel wins, and an encoder beside the sequencer gives the winner's address to the sensor's logic.
+Witmin selects the lowest of eight column outputs of a CMOS image sensor, which is the brightest pixel, and drives it onto the 2 pF sampling capacitor of the column ADC. Each input has its own regulated-cascode flipped voltage follower (FVF) cell, and the eight cells share the output, with an output resistance at 100 kHz of at most 1.47 ohm at the three corners (output_resistance). The macro is built from sg13_hv devices of IHP SG13G2, runs from one 3.0 to 3.6 V supply over -20 to 85 C, and is powered down between row reads. A wake-up sequencer in SystemVerilog brings it from power-down to a settled output in under 500 ns. A flag on each channel's follower shows which channel wins, and an encoder beside the sequencer gives the winner's address to the sensor's logic.
 
 - Output minus lowest input within 10.3 mV untrimmed over 0.8 to 1.8 V and every corner, mismatch sigma 4.5 mV at typical
-- 0.4 V steps settle to 4 mV in 121 ns into 2 pF, wake-up in 355 ns, both at the slow corner
-- Winner address valid 345 to 365 ns after enable at every corner, ties and flat fields reported as such
+- 0.4 V steps settle to 4 mV in 121 ns into 2 pF, wake-up in 385 ns ("Maximum-select mode") for a request timed as in the wake bench (a request just after a clock edge adds up to one clock cycle), both at the slow corner
+- Winner address valid 345 to 365 ns after enable at every corner in the rows of the address bench, ties and flat fields reported as such; at tt and slow, among others, it fails after a row whose winner sat at 1.8 V when the new winner is at 0.8 V and the other inputs 50 mV above it (see "Winner address")
 - 2.3 mW while selecting, 25 nA in power-down at 85 C
 - Reference current 8 to 12 uA, 1.2 V logic supply in either order with VDD
 - Maximum-select mode for dark pixels: OUT within 4.9 mV of the highest input over 1.2 to 1.8 V at every corner, a mode change in one power-down
@@ -121,7 +121,7 @@ The wake-up has a design target of 400 ns at slow on the drawn core, a fifth ins
 
 ### Output resistance and the drawn OUT
 
-The extraction carries capacitance only, so the resistance of OUT's wiring is computed from the drawn geometry (`make resistance`, layout/resistance.py, with the kit's typical sheet and cut values). Each M2 source reaches the OUT pin through 1.53 to 1.56 ohm, contacts included. The pin lies on the pad where OUT leaves the array, where the shunt and the load join and from which the M3 gates take OUT on lines that carry no DC current, so the resistance from the take-off point to the pin is 0 and the source resistance lies inside the loop. Beside it, the macro's Ro at 100 kHz is 0.32 to 0.96 ohm over the corners (output_resistance). Before the repair of the drawn core the same script gave 42.5 to 44.0 ohm from the sources to the pin, on a connector that the IB currents shared with the sense.
+The extraction carries capacitance only, so the resistance of OUT's wiring is computed from the drawn geometry (`make resistance`, layout/resistance.py, with the kit's typical sheet and cut values). Each M2 source reaches the OUT pin through 1.53 to 1.56 ohm, contacts included. The pin lies on the pad where OUT leaves the array, where the shunt and the load join and from which the M3 gates take OUT on lines that carry no DC current, so the resistance from the take-off point to the pin is 0 and the source resistance lies inside the loop. Beside it, the macro's Ro at 100 kHz is at most 1.47 ohm at the three corners (output_resistance). Before the repair of the drawn core the same script gave 42.5 to 44.0 ohm from the sources to the pin, on a connector that the IB currents shared with the sense.
 
 ## Operation
 
@@ -147,7 +147,7 @@ The flags bench sets channel 3 lowest with the runner-up 50 mV above, and then a
 
 The threshold sits below an eighth of the sink at every corner, so in a flat field each of eight tied followers carries 1.35 to 1.43 times it and every flag is set. The largest leakage of a loser, at fast and 1.8 V, is a hundredth of the threshold. The added current is the winner's copy, which carries its reference current, and the 7.3 uA of flag_bias at typical. With all eight tied every copy carries its reference, about 8 uA more. Active power with every input at 1.8 V is 2.27 mW at typical against 2.22 mW without the flags.
 
-The encoder samples flag[7:0] through two flops. It compares only samples that the first flop took after the edge on which ready rose, because during the precharge every follower conducts and all eight flags are high until the cells have selected (doc/notes/address-stale-flags.md). Once three successive synchronised samples agree, so that the flags have been unchanged for two cycles, valid rises, on the fifth clock edge after ready at the earliest, and win and multi give the address. A change of the flags while ready is high drops valid on the third edge after the change and raises it with the new address on the fifth. valid falls with ready.
+The encoder samples flag[7:0] through two flops. It compares only samples that the first flop took after the edge on which ready rose, because during the precharge every follower conducts and all eight flags are high until the cells have selected (doc/notes/address-stale-flags.md). Once three successive synchronised samples agree, so that the flags have been unchanged for two cycles, valid rises, on the fifth clock edge after ready at the earliest, and win and multi give the address. A change of the flags while ready is high drops valid on the third edge after the change and raises it with the new address on the fifth. valid falls with ready. At tt and slow, and at some other combinations of process, supply, temperature and IBIAS, the address fails after a row whose winner sat at 1.8 V, when the new winner is at 0.8 V and the other inputs are 50 mV above it: the losers' flags clear after the encoder's window, so valid first rises for one clock cycle with multi set and win 0, then falls and rises again with the winner's address, later than en to valid in the table below. With the other inputs spread 50 to 350 mV above such a winner the address is right, but valid also rises later than the table gives, and at slow with IBIAS 8 uA it fails in the same way. At fast the flags settle inside the window and the address is right. No row of the address bench or of the row scan has such a fall: the largest fall of the winning level from one row to the next is from 1.8 to 1.1 V.
 
 The address bench wakes the macro through the logic in d_cosim for the eight rows of the row scan, each channel the lowest once, and for three flat rows with all eight inputs at 0.8, 1.3 and 1.8 V. The address is read at both ends of every interval in which valid is high.
 
@@ -157,7 +157,7 @@ The address bench wakes the macro through the logic in d_cosim for the eight row
 | slow | 0 | 365 ns | 356 ns | -31 to 63 ns | 8, multi |
 | fast | 0 | 345 ns | 321 ns | 7 to 50 ns | 8, multi |
 
-Valid may come before OUT's last millivolts, because the flags settle with the winner's X and not with OUT. The own rows address_errors and address_time (600 ns) are met at every corner. In power-down every flag is low and draws only leakage, because the follower switch is open, the diode is pulled to VDD, the comparator node is cleared and VBF is clamped to VSS. The power-down current at fast rose from 21.4 to 24.6 nA with the flags. Without VDDD the output inverter's NMOS holds FLAG[k] low.
+Valid may come before OUT's last millivolts, because the flags settle with the winner's X and not with OUT. The own rows address_errors and address_time (600 ns) are met at every corner in the rows of the address bench, not in the case above. In power-down every flag is low and draws only leakage, because the follower switch is open, the diode is pulled to VDD, the comparator node is cleared and VBF is clamped to VSS. The power-down current at fast rose from 21.4 to 24.6 nA with the flags. Without VDDD the output inverter's NMOS holds FLAG[k] low.
 
 The diode in the follower drain changes the loop slightly. The phase margin at slow with IBIAS at 12 uA is 51.3 deg against 51.9 deg without the flags, and the output resistance at fast with the lowest input at 0.8 V is 1.47 ohm against 0.96 ohm. Replacing the winner's flag by a tie to VDD in a copy of the ro deck at fast gave 0.96 ohm again, so the diode's impedance in the winner's follower drain sets it. The follower keeps 0.66 V above VDSAT at 3.0 V, slow, -20 C with the winner at 1.8 V (see the headroom table).
 
@@ -258,9 +258,9 @@ The roconv bench places one regulated-cascode channel beside a conventional FVF 
 | slow | 0.676 ohm | 29.0 ohm | 42.9 | 7.86 | 0.92 |
 | fast | 0.767 ohm | 42.6 ohm | 55.5 | 10.5 | 1.03 |
 
-The regulated channel stays near 0.2 ohm up to about 10 kHz and then rises at 20 dB a decade, while the conventional one is flat up to about 100 kHz. The advantage is a factor of 43 to 56 at 100 kHz, 8 to 10 at 1 MHz and none at 10 MHz. The whole macro, eight channels on the extracted core, has 0.24 to 0.96 ohm at 100 kHz over the three levels and corners (ro bench).
+The regulated channel stays near 0.2 ohm up to about 10 kHz and then rises at 20 dB a decade, while the conventional one is flat up to about 100 kHz. The advantage is a factor of 43 to 56 at 100 kHz, 8 to 10 at 1 MHz and none at 10 MHz. The whole macro, eight channels on the extracted core, has at most 1.47 ohm at 100 kHz over the three levels and corners (output_resistance).
 
-Run: roconv and ro of `make plots` at commit e49c9d7 (build/fig), whose circuits and benches are those of 9cfa4c4.
+Runs: roconv of `make plots` at commit e49c9d7 (build/fig), whose circuits and benches are those of 9cfa4c4; output_resistance from the extracted run at commit 8014f5f (see Electrical characteristics).
 
 ## Noise
 
