@@ -4,7 +4,7 @@ Witmin selects the lowest of eight column outputs of a CMOS image sensor, which 
 
 - Output minus lowest input within 10.3 mV untrimmed over 0.8 to 1.8 V and every corner, mismatch sigma 4.5 mV at typical
 - 0.4 V steps settle to 4 mV in 121 ns into 2 pF, wake-up in 385 ns ("Maximum-select mode") for a request timed as in the wake bench (a request just after a clock edge adds up to one clock cycle), both at the slow corner
-- Winner address valid 345 to 365 ns after enable at every corner in the rows of the address bench, ties and flat fields reported as such; at tt and slow, among others, it fails after a row whose winner sat at 1.8 V when the new winner is at 0.8 V and the other inputs 50 mV above it (see "Winner address")
+- Winner address valid 365 to 405 ns after enable at every corner in the rows of the address bench, with the maximum array asleep (`.ci/run` on a clean clone of commit 70993ed, with the circuits that this datasheet describes), ties and flat fields reported as such; at tt and slow, among others, it fails after a row whose winner sat at 1.8 V when the new winner is at 0.8 V and the other inputs 50 mV above it (see "Winner address")
 - 2.3 mW while selecting, 25 nA in power-down at 85 C
 - Reference current 8 to 12 uA, 1.2 V logic supply in either order with VDD
 - Maximum-select mode for dark pixels: OUT within 4.9 mV of the highest input over 1.2 to 1.8 V at every corner, a mode change in one power-down
@@ -157,7 +157,7 @@ The address bench wakes the macro through the logic in d_cosim for the eight row
 | slow | 0 | 365 ns | 356 ns | -31 to 63 ns | 8, multi |
 | fast | 0 | 345 ns | 321 ns | 7 to 50 ns | 8, multi |
 
-Valid may come before OUT's last millivolts, because the flags settle with the winner's X and not with OUT. The own rows address_errors and address_time (600 ns) are met at every corner in the rows of the address bench, not in the case above. In power-down every flag is low and draws only leakage, because the follower switch is open, the diode is pulled to VDD, the comparator node is cleared and VBF is clamped to VSS. The power-down current at fast rose from 21.4 to 24.6 nA with the flags. Without VDDD the output inverter's NMOS holds FLAG[k] low.
+Valid may come before OUT's last millivolts, because the flags settle with the winner's X and not with OUT. The own rows address_errors and address_time (600 ns) are met at every corner in the rows of the address bench, not in the case above. With the maximum array asleep beside the core, address_time is 365, 405 and 365 ns at tt, slow and fast (`.ci/run` on a clean clone of commit 70993ed, with the circuits that this datasheet describes). In power-down every flag is low and draws only leakage, because the follower switch is open, the diode is pulled to VDD, the comparator node is cleared and VBF is clamped to VSS. The power-down current at fast rose from 21.4 to 24.6 nA with the flags. Without VDDD the output inverter's NMOS holds FLAG[k] low.
 
 The diode in the follower drain changes the loop slightly. The phase margin at slow with IBIAS at 12 uA is 51.3 deg against 51.9 deg without the flags, and the output resistance at fast with the lowest input at 0.8 V is 1.47 ohm against 0.96 ohm. Replacing the winner's flag by a tie to VDD in a copy of the ro deck at fast gave 0.96 ohm again, so the diode's impedance in the winner's follower drain sets it. The follower keeps 0.66 V above VDSAT at 3.0 V, slow, -20 C with the winner at 1.8 V (see the headroom table).
 
