@@ -4,7 +4,7 @@ Witmin selects the lowest of eight column outputs of a CMOS image sensor, which 
 
 - Output minus lowest input within 10.3 mV untrimmed over 0.8 to 1.8 V and every corner, mismatch sigma 4.5 mV at typical
 - 0.4 V steps settle to 4 mV in 121 ns into 2 pF, wake-up in 385 ns ("Maximum-select mode") for a request timed as in the wake bench (a request just after a clock edge adds up to one clock cycle), both at the slow corner
-- Winner address valid 365 to 405 ns after enable at every corner in the rows of the address bench, with the maximum array asleep (`.ci/run` on a clean clone of commit 70993ed, with the circuits that this datasheet describes), ties and flat fields reported as such; at tt and slow, among others, it fails after a row whose winner sat at 1.8 V when the new winner is at 0.8 V and the other inputs 50 mV above it (see "Winner address")
+- Winner address valid 365 to 405 ns after enable at every corner in the rows of the address bench, with the maximum array asleep, ties and flat fields reported as such; at tt and slow, among others, it fails after a row whose winner sat at 1.8 V when the new winner is at 0.8 V and the other inputs 50 mV above it (see "Winner address")
 - 2.3 mW while selecting, 25 nA in power-down at 85 C
 - Reference current 8 to 12 uA, 1.2 V logic supply in either order with VDD
 - Maximum-select mode for dark pixels: OUT within 4.9 mV of the highest input over 1.2 to 1.8 V at every corner, a mode change in one power-down
